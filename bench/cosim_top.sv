@@ -1,0 +1,49 @@
+// Bench top for ngspice's d_cosim: the 50 MHz clock beside the search logic or one of its bench wrappers.
+`timescale 1ns/1ps
+
+module cosim_top #(
+  parameter int VARIANT    = 0,   // 0 search logic, 1 30 V frame wrapper, 2 stored codes loaded
+  parameter int ALONE_CODE = -1,
+  parameter int CODE       = 180
+) (
+  input  logic       rst_n,
+  input  logic [5:0] trim,
+  input  logic [2:0] level,
+  input  logic       tx_req,
+  input  logic       dec,
+  input  logic       valid,
+  output logic       run,
+  output logic       stop,
+  output logic [1:0] fine_sel,
+  output logic       sel15,
+  output logic       sel20,
+  output logic       sel25,
+  output logic       sel30,
+  output logic       att_rst,
+  output logic       strobe,
+  output logic [6:0] trim_sel,
+  output logic       ref_en,
+  output logic       dump,
+  output logic       busy,
+  output logic       cal_done,
+  output logic       range_err,
+  output logic       drift_hi,
+  output logic       drift_lo
+);
+
+  // The clock is made here, inside the logic simulator. Fed from ngspice, a clock edge was handed to
+  // Icarus again whenever ngspice rejected a step after it, and the logic counted an extra clock.
+  logic clk = 1'b0;
+  always #10 clk = !clk;
+
+  generate
+    if (VARIANT == 1) begin : wrapped
+      cal30_frames #(.ALONE_CODE(ALONE_CODE)) logic_block (.*);
+    end else if (VARIANT == 2) begin : wrapped
+      ctrl_preset #(.CODE(CODE)) logic_block (.*);
+    end else begin : wrapped
+      ampcal_ctrl logic_block (.*);
+    end
+  endgenerate
+
+endmodule

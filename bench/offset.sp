@@ -1,0 +1,59 @@
+Comparator input-referred offset, one mismatch sample
+.include ../cells/comparator.spice
+
+.param vdd=1.2
+.param period=40n
+.option method=gear reltol=1e-4
+
+* SUPPLY
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 1
+
+* INPUT NETWORKS
+* The ramp reaches inp through the 2 pF top capacitor, so 1.5 V at ramp moves inp by 40 mV.
+Vcm cm 0 0.8
+Vramp ramp 0 pwl(0 0 200n -0.75 {200n+400*period} 0.75)
+Ctop ramp inp 2p
+Cbank inp 0 73p
+Rbias cm inp 1g
+Rstring cm inn 27k
+Chold inn 0 4p
+
+* STROBE AND LOADS
+Vclock clock 0 pulse(0 {vdd} {300n-0.1n} 200p 200p {period/2-0.2n} {period})
+Xstrobe strobe clock vdd 0 sg13g2_buf_1
+Xdut inp inn strobe dec valid vdd 0 comparator
+Xdecload decbuf dec vdd 0 sg13g2_buf_1
+Xvalidload validbuf valid vdd 0 sg13g2_buf_1
+
+.csparam period={period}
+.csparam half={vdd/2}
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(dec)
+let tstop = 300n + 400*period
+tran 0.1n $&tstop 0 0.2n
+echo "offset: figures from the schematic netlist (no extracted layout yet)"
+
+* FIRST STROBE THAT RETURNS ONE
+let tflip = -1
+meas tran tflip when v(dec)=$&half rise=1 td=350n
+if tflip < 0
+  echo "offset_mv failed: dec never rose during the ramp"
+else
+  let k = floor((tflip - 300n)/period)
+  let tstrobe = 300n + k*period
+  let tread = tstrobe - 0.5n
+  let diff = v(inp) - v(inn)
+  let vdiff = 1
+  meas tran vdiff find diff at=$&tread
+  if vdiff > 0.5
+    echo "offset_mv failed: input difference not read"
+  else
+    let offset_mv = 1000*vdiff
+    print offset_mv
+  end
+end
+.endc
+.end

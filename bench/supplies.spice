@@ -1,0 +1,16 @@
+* Supplies, reference and reset of the IP bench
+
+.param vref=1.0
+
+* SUPPLIES
+* Zero-volt sources read the analog supply and the reference current.
+vsupply vdd 0 {vdd}
+vanalog vdd vdda_s 0
+rvdda vdda_s vdda 1
+rvddd vdd vddd 1
+vref_src vref_s 0 {vref}
+vreference vref_s vref_m 0
+rref vref_m vref 100
+
+* RESET
+vrst_src rst_n 0 pwl(0 0 100n 0 100.2n {vdd})

@@ -1,0 +1,56 @@
+"""Trim search, the eight-pulse 30 V search and a ninth pulse, on transistors at one corner."""
+
+import sys
+
+import measure
+import simulate
+
+PULSER = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
+                    "xtop tx att 0 top_cap", "vtx_req tx_req 0 0"])
+FRAME_S = 100 * measure.CLOCK_PERIOD
+START_S = 110e-9
+
+
+def held_frames(setting, name, logic, trim, frames):
+    deck = simulate.ip_deck(setting, name, PULSER + "\n" + simulate.pins(trim, 4),
+                            simulate.traces_control(START_S + frames * FRAME_S, f"{name}.txt"), logic)
+    simulate.run(setting, name, deck)
+    return measure.frames(simulate.read_traces(setting.folder / f"{name}.txt"), setting.vdd)
+
+
+def main():
+    setting = simulate.Setting("calibrate")
+    logic = simulate.compile_logic(setting, "ampcal_ctrl")
+    trim, judged = simulate.trim_search(setting, logic)
+    print(f"trim = {trim}")
+    print(f"trim_trials = {len(judged)}")
+
+    searched = held_frames(setting, "search30", simulate.compile_logic(setting, "cal30", "frames30"), trim, 9)
+    if len(searched) != 9 or any(frame.level != 4 for frame in searched):
+        raise simulate.SimulationError(f"{len(searched)} frames at levels {[frame.level for frame in searched]}, nine at 30 V expected")
+    final = measure.search_result(searched[:8])
+    ninth = searched[8]
+    if final is None or ninth.code != final.code:
+        raise simulate.SimulationError(f"the ninth pulse fired {ninth.code}, the search kept {final.code if final else 'nothing'}")
+    for index, frame in enumerate(searched, 1):
+        print(f"frame{index}_code = {frame.code}")
+        print(f"frame{index}_held_v = {frame.held_v:.4f}")
+
+    alone = held_frames(setting, "alone30", simulate.compile_logic(setting, "alone30", "frames30", [("ALONE_CODE", final.code)]),
+                        trim, 1)
+    if len(alone) != 1 or alone[0].code != final.code:
+        raise simulate.SimulationError("the code fired alone did not fire once")
+
+    print(f"cal30_code = {final.code}")
+    print(f"cal30_error_v = {ninth.held_v - 30.0:.4f}")
+    print(f"alone_minus_ninth_v = {alone[0].held_v - ninth.held_v:.4f}")
+    print("figures from the schematic netlists of every block (transistors); no extracted layout yet")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (simulate.SimulationError, measure.MeasureError) as error:
+        print(f"calibrate failed: {error}", file=sys.stderr)
+        sys.exit(1)
