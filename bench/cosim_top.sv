@@ -6,7 +6,6 @@ module cosim_top #(
   parameter int ALONE_CODE = -1,
   parameter int CODE       = 180
 ) (
-  input  logic       rst_n,
   input  logic [5:0] trim,
   input  logic [2:0] level,
   input  logic       tx_req,
@@ -31,10 +30,13 @@ module cosim_top #(
   output logic       drift_lo
 );
 
-  // The clock is made here, inside the logic simulator. Fed from ngspice, a clock edge was handed to
-  // Icarus again whenever ngspice rejected a step after it, and the logic counted an extra clock.
+  // Clock and reset are made here, inside the logic simulator. Fed from ngspice, an edge was handed to
+  // Icarus again whenever ngspice rejected a step after it: the logic counted an extra clock, and a
+  // second reset edge undid the stored codes.
   logic clk = 1'b0;
+  logic rst_n = 1'b0;
   always #10 clk = !clk;
+  initial #100 rst_n = 1'b1;
 
   generate
     if (VARIANT == 1) begin : wrapped

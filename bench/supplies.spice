@@ -1,4 +1,4 @@
-* Supplies, reference and reset of the IP bench
+* Supplies and reference of the IP bench
 
 .param vref=1.0
 
@@ -12,5 +12,3 @@ vref_src vref_s 0 {vref}
 vreference vref_s vref_m 0
 rref vref_m vref 100
 
-* RESET
-vrst_src rst_n 0 pwl(0 0 100n 0 100.2n {vdd})

@@ -1,6 +1,6 @@
 * ampcal top level: analog blocks, output buffers and the search logic
 
-.subckt ampcal att vref chg dump rst_n trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req
+.subckt ampcal att vref chg dump trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req
 + busy cal_done range_err drift_hi drift_lo vdda vddd vss
 
 * ANALOG BLOCKS
@@ -16,12 +16,12 @@ cw_dec dec vss 5f
 cw_val valid vss 5f
 
 * SEARCH LOGIC
-* The logic runs in Icarus through d_cosim, with its 50 MHz clock made inside Icarus. Bridges switch
+* The logic runs in Icarus through d_cosim, with its 50 MHz clock and reset made inside Icarus. Bridges switch
 * at mid-supply with 10 ps delays, because the XSPICE default of 1 ns would shift every edge that
 * reaches the analog blocks.
-ain [rst_n trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req dec_q valid_q]
-+ [d_rst_n d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_level2 d_level1 d_level0 d_tx_req d_dec d_valid] ctrl_in
-actrl [d_rst_n d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_level2 d_level1 d_level0 d_tx_req d_dec d_valid]
+ain [trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req dec_q valid_q]
++ [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_level2 d_level1 d_level0 d_tx_req d_dec d_valid] ctrl_in
+actrl [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_level2 d_level1 d_level0 d_tx_req d_dec d_valid]
 + [d_run d_stop d_fs1 d_fs0 d_sel15 d_sel20 d_sel25 d_sel30 d_att_rst d_strobe d_ts6 d_ts5 d_ts4 d_ts3 d_ts2 d_ts1 d_ts0
 + d_ref_en d_dump d_busy d_cal_done d_range_err d_drift_hi d_drift_lo] ampcal_ctrl
 aout [d_run d_stop d_fs1 d_fs0 d_sel15 d_sel20 d_sel25 d_sel30 d_att_rst d_strobe d_ts6 d_ts5 d_ts4 d_ts3 d_ts2 d_ts1 d_ts0

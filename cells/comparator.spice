@@ -3,14 +3,14 @@
 * PREAMPLIFIER
 * The cascodes keep the falling DI nodes off the input gates, which cuts the kickback on vth.
 Xtail tail strobe vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum width and long, about 17 uA
-Xinp  xm inp tail vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u         $ area for offset, weak inversion for gm/Id
-Xinn  xp inn tail vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u         $ area for offset, weak inversion for gm/Id
+Xinp  xm inp tail vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u         $ area for offset, weak inversion for gm/Id
+Xinn  xp inn tail vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u         $ area for offset, weak inversion for gm/Id
 Xcasm dim vdd xm vss sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ wide and short for headroom
 Xcasp dip vdd xp vss sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ wide and short for headroom
 Xprem dim strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
 Xprep dip strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
-Xcapm dim vss cap_cmim w=5.8u l=5.8u     $ 50 fF sets the integration time and the noise
-Xcapp dip vss cap_cmim w=5.8u l=5.8u     $ 50 fF sets the integration time and the noise
+Xcapm dim vss cap_cmim w=3.2u l=3.2u     $ 15 fF with the latch gates sets the integration time and the noise
+Xcapp dip vss cap_cmim w=3.2u l=3.2u     $ 15 fF with the latch gates sets the integration time and the noise
 Cwiretail tail vss 2f     $ wire estimate
 Cwirexm xm vss 1f         $ wire estimate
 Cwirexp xp vss 1f         $ wire estimate
@@ -20,18 +20,18 @@ Cwiredip dip vss 3f       $ wire estimate
 * KICKBACK COMPENSATION
 * The input pair draws charge from both inputs as the tail node falls after the strobe, and vth on
 * its few pF moves far more than att. The strobe edge returns about the same charge through these.
-Xkickp inp strobe cap_cmim w=1.83u l=1.83u     $ 5 fF, trimmed for zero systematic offset at tt
-Xkickn inn strobe cap_cmim w=1.83u l=1.83u     $ 5 fF, trimmed for zero systematic offset at tt
+Xkickp inp strobe cap_cmim w=2.03u l=2.03u     $ 6.2 fF centres the systematic offset over the corners
+Xkickn inn strobe cap_cmim w=2.03u l=2.03u     $ 6.2 fF centres the systematic offset over the corners
 
 * LATCH
-Xsupp supp dim vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ long for matching, fires about 0.6 V below vdd
-Xsupn supn dip vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ long for matching, fires about 0.6 V below vdd
-Xlatpp outp outn supp vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ beyond minimum length for matching
-Xlatpn outn outp supn vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ beyond minimum length for matching
-Xlatnp outp outn vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ beyond minimum length for matching
-Xlatnn outn outp vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ beyond minimum length for matching
-Xrstp outp dim vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ weak, so the latch fires early
-Xrstn outn dip vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ weak, so the latch fires early
+Xsupp supp dim vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ long for matching, fires about 0.6 V below vdd
+Xsupn supn dip vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ long for matching, fires about 0.6 V below vdd
+Xlatpp outp outn supp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ beyond minimum length for matching
+Xlatpn outn outp supn vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ beyond minimum length for matching
+Xlatnp outp outn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ beyond minimum length for matching
+Xlatnn outn outp vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ beyond minimum length for matching
+Xrstp outp dim vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ weak, so the latch fires early
+Xrstn outn dip vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ weak, so the latch fires early
 Cwiresupp supp vss 1f     $ wire estimate
 Cwiresupn supn vss 1f     $ wire estimate
 Cwireoutp outp vss 2f     $ wire estimate

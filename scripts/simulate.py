@@ -18,7 +18,7 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b(?!: time reversal .* in Icar
 REVERSALS = re.compile(r"(?m)^Error: time reversal .* in Icarus Shim VPI")
 TRACES = ["v(tx)", "v(xip.run)", "v(xip.stop)", "v(xip.fs1)", "v(xip.fs0)", "v(xip.strobe)", "v(xip.dec_q)",
           "v(xip.valid_q)", "v(xip.sel15)", "v(xip.sel20)", "v(xip.sel25)", "v(xip.sel30)", "v(att)", "v(xip.vth)"]
-IP_INSTANCE = ("xip att vref chg dump rst_n trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req "
+IP_INSTANCE = ("xip att vref chg dump trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req "
                "busy cal_done range_err drift_hi drift_lo vdda vddd 0 ampcal")
 TRACE_NAMES = ["tx", "run", "stop", "fs1", "fs0", "strobe", "dec", "valid", "sel15", "sel20", "sel25", "sel30", "att", "vth"]
 
@@ -62,9 +62,13 @@ def hand_init():
 
 def ip_deck(setting, title, stimulus, control, logic, overrides=()):
     """The IP with its supplies and clock, the given stimulus and control block, and the logic's compiled image."""
+    # ngspice lowers the case of sim_args, so the image is named from the run folder, in lower case.
+    image = f"./{Path(logic).name}"
+    if image != image.lower() or Path(logic).parent != setting.folder:
+        raise SimulationError(f"{logic} must lie in the run folder and have a lower-case name")
     lines = [f"* {title}", setting.header, setting.netlist, *overrides,
              f'.include "{ROOT / "bench" / "pulser.spice"}"',
-             (ROOT / "cells" / "ampcal.spice").read_text().replace("$ROOT/build/rtl/cosim_top.vvp", str(logic)),
+             (ROOT / "cells" / "ampcal.spice").read_text().replace("$ROOT/build/rtl/cosim_top.vvp", image),
              (ROOT / "bench" / "supplies.spice").read_text(), IP_INSTANCE, stimulus,
              ".control", "set num_threads=1", control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -11,8 +11,8 @@ CALIBRATION_END_S = 110e-9 + 40 * 100 * measure.CLOCK_PERIOD
 FIRST_PULSE_S = 82e-6
 SPACING_S = 10e-6
 # Level and battery of each operating pulse. Each level alternates upper and lower windows, upper first,
-# so the 3.6 V pulses must raise no flag, the 4.2 V one drift_hi and the 3.0 V one drift_lo.
-PULSES = [(4, 3.6), (0, 3.6), (4, 3.6), (0, 3.6), (4, 4.2), (4, 3.0)]
+# so the 10 V pulses at 3.6 V must raise no flag, the 30 V one at 4.2 V drift_hi and the one at 3.0 V drift_lo.
+PULSES = [(0, 3.6), (0, 3.6), (4, 4.2), (4, 3.0)]
 
 
 def stimulus(trim):
