@@ -22,10 +22,11 @@ build/rtl/cosim_top.vvp: $(COSIM)
 
 # Typical power-up calibration of all five levels, outside the sign-off tool
 calibration: rtl
+	mkdir -p build/run
 	$(PYTHON) scripts/startup.py | tee build/run/startup.txt
 
 plots:
-	$(PYTHON) scripts/plot_startup.py build/run/startup/startup_traces.npz doc/startup_tt.png
+	$(PYTHON) scripts/plot_startup.py build/run/startup-tt/startup_traces.npz doc/startup_tt.png
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests

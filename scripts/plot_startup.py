@@ -23,7 +23,7 @@ def main(traces, picture):
         search.axhline(volts, color="grey", linewidth=0.5)
     search.set_xlabel("time (us)")
     search.set_ylabel("held transducer voltage at strobe (V)")
-    search.set_title("power-up search, typical corner, transistors")
+    search.set_title("power-up search and operating pulses, tt, transistors")
 
     first = (time > 14.0e-6) & (time < 16.2e-6)
     frame.plot((time[first] - 14.0e-6) * 1e9, tx[first], label="transducer")

@@ -31,9 +31,9 @@ class Setting:
     """Where a bench runs: the tool's header and netlist when it runs the bench, else a hand-made typical corner."""
 
     def __init__(self, name):
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / name))
-        self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / f"{name}-{self.corner}"))
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.process = os.environ.get("SIGNOFF_PROCESS", HAND_CORNERS.get(self.corner, HAND_CORNERS["tt"])[0])
         self.vdd = float(os.environ.get("SIGNOFF_VDD", HAND_CORNERS.get(self.corner, HAND_CORNERS["tt"])[2]))
         self.temp = float(os.environ.get("SIGNOFF_TEMP", HAND_CORNERS.get(self.corner, HAND_CORNERS["tt"])[3]))

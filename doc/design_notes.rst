@@ -1,0 +1,76 @@
+Design notes
+============
+
+These are the failures we met while bringing up the first cut of the whole circuit, each with its
+cause and its fix. Figures name the run that showed them. Hand runs used ``scripts/*.py`` outside the
+sign-off tool, which build a typical-corner header of their own (``build/run/NAME``).
+
+Pulser carried charge from one frame to the next
+------------------------------------------------
+
+The first ``calibrate`` hand run at tt ended the 30 V search on code 189, whose eighth frame held
+30.008 V. The ninth pulse fired the same code 2 us later and held 30.141 V, and the code fired alone
+held 0.993 V more than the ninth pulse.
+
+- Cause: the bench core dumped the inductor through its 1 ohm low-side switch. The loop of inductor,
+  changeover and switch has L/R = 1.46 us, so the current left by the ringing after the transfer was
+  still flowing when the next charge began.
+- Fix: the inductor is dumped through 200 ohm. A hand run of the core alone (two 880 ns charges 2 us
+  apart) now differs by 1.7 mV between the pulses, against 0.94 V before, and ``calibrate`` at tt
+  reads ``alone_minus_ninth_v`` = -0.0010 V.
+
+Whole-circuit simulation was too slow to run in CI
+--------------------------------------------------
+
+The first trim run (1.3 us of the whole circuit) took 4416 time steps and about 2.5 minutes.
+
+- Cause: the 50 MHz clock came from an ngspice source with 200 ps edges through a kit buffer, and
+  every edge cost about 30 steps, although the clock reaches nothing but the search logic.
+- Fix: the clock is made inside the logic simulator. The same run took 624 steps and 18 s.
+- The reference string remains the largest cost: its 434 transistors take about 85% of each step
+  (a 0.2 us run took 41 s with the string and 7 s with a three-element stand-in, measured only to
+  find the cost and never used for a figure).
+
+The logic counted an extra clock
+--------------------------------
+
+In a ``wakeup`` hand run the second operating pulse strobed 880 ns after ``ref_en`` instead of 900 ns,
+while the same sequence in Icarus alone gave 900 ns.
+
+- Cause: when ngspice rejected a time step after Icarus had taken a clock edge from it, the edge was
+  handed to Icarus again. The same hazard hit ``rst_n``: a second reset edge undid the stored codes.
+- Fix: clock and reset are made inside Icarus (``bench/cosim_top.sv``). The remaining inputs are
+  sampled on clock edges only, so a repeated edge on them changes nothing. d_cosim still reports
+  "time reversal" for rejected steps (between 0 and 129 a run), and every bench checks the codes it
+  reads from the waveforms against the decisions.
+
+The logic never ran in a folder with capitals
+---------------------------------------------
+
+A copy of the project in ``/tmp/tmp.cDZgeW2Q9M`` gave all logic outputs at 0 and no strobe.
+
+- Cause: ngspice lowers the case of ``sim_args``, so Icarus was handed a path that does not exist
+  and d_cosim ran with no logic behind it.
+- Fix: the logic image is named from the run folder (``./preset.vvp``), and the deck builder refuses
+  any other name. A bench whose logic does not run finds no strobe and fails.
+
+Default tolerance stopped on a time step
+----------------------------------------
+
+With ``reltol=1e-3`` a ``wakeup`` run stopped at 1.22 us with "timestep too small", as ``ref_en`` rose
+during the charge. The same deck ran with ``reltol=1e-4``, the tolerance of the block benches, and
+every whole-circuit run now keeps it.
+
+A glitch on ``ref_en`` from the bench wrapper
+---------------------------------------------
+
+The first ``wakeup`` run found three rising edges of ``ref_en`` for two requests. The wrapper that
+loads the stored codes wrote them one clock after reset, when the logic had already started its
+search and raised ``ref_en``. It now writes them between reset release and the first clock.
+
+Hold capacitor of the reference
+-------------------------------
+
+A 2.5 pF hold capacitor let tap 0 settle from a rail only after 1.3 us at slow_cold, because the mux
+gates add several pF of their own. It is 1.5 pF, and the slowest tap (0, from 1.0 V) settles in
+789 ns at slow_cold (``bench/ref_taps.sp`` hand runs).
