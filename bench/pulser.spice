@@ -35,10 +35,10 @@ bret ret_g gnd v = v(vdd) - v(chg_g)
 .model dbody d is=1e-14 n=1 cjo=5p
 .ends pulser_core
 
-* Switch with a smooth logistic turn-on around 0.6 V. ngspice's hysteretic switch stopped on
-* "timestep too small" when the charge began as the reference woke.
+* Switch with a smooth logistic turn-on around 0.6 V. The exponent is clipped, because an overflow
+* during Newton steps left the operating point singular at slow_cold.
 .subckt switch a b ctrl gnd ron=1
-bswitch a b i = v(a, b) * (1e-9 + 1 / (ron * (1 + exp(-(v(ctrl, gnd) - 0.6) / 0.03))))
+bswitch a b i = v(a, b) * (1e-9 + 1 / (ron * (1 + exp(min(40, max(-40, (0.6 - v(ctrl, gnd)) / 0.03))))))
 .ends switch
 
 * TRANSDUCER

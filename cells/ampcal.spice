@@ -29,7 +29,7 @@ aout [d_run d_stop d_fs1 d_fs0 d_sel15 d_sel20 d_sel25 d_sel30 d_att_rst d_strob
 + [l_run l_stop l_fs1 l_fs0 l_sel15 l_sel20 l_sel25 l_sel30 l_att_rst l_strobe l_ts6 l_ts5 l_ts4 l_ts3 l_ts2 l_ts1 l_ts0
 + l_ref_en l_dump l_busy l_cal_done l_range_err l_drift_hi l_drift_lo] ctrl_out
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 .model ampcal_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim_top.vvp"] delay=10p
 
 * OUTPUT BUFFERS

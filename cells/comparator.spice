@@ -1,27 +1,22 @@
 .subckt comparator inp inn strobe dec valid vdd vss
 
 * PREAMPLIFIER
-* The cascodes keep the falling DI nodes off the input gates, which cuts the kickback on vth.
 Xtail tail strobe vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum width and long, about 17 uA
-Xinp  xm inp tail vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u         $ area for offset, weak inversion for gm/Id
-Xinn  xp inn tail vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u         $ area for offset, weak inversion for gm/Id
-Xcasm dim vdd xm vss sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ wide and short for headroom
-Xcasp dip vdd xp vss sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ wide and short for headroom
+Xinp  dim inp tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, narrow so the tail stays low at 0.99 V input
+Xinn  dip inn tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, narrow so the tail stays low at 0.99 V input
 Xprem dim strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
 Xprep dip strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
-Xcapm dim vss cap_cmim w=3.2u l=3.2u     $ 15 fF with the latch gates sets the integration time and the noise
-Xcapp dip vss cap_cmim w=3.2u l=3.2u     $ 15 fF with the latch gates sets the integration time and the noise
+Xcapm dim vss cap_cmim w=4.5u l=4.5u     $ 30 fF with the latch gates sets the integration time and the noise
+Xcapp dip vss cap_cmim w=4.5u l=4.5u     $ 30 fF with the latch gates sets the integration time and the noise
 Cwiretail tail vss 2f     $ wire estimate
-Cwirexm xm vss 1f         $ wire estimate
-Cwirexp xp vss 1f         $ wire estimate
 Cwiredim dim vss 3f       $ wire estimate
 Cwiredip dip vss 3f       $ wire estimate
 
 * KICKBACK COMPENSATION
 * The input pair draws charge from both inputs as the tail node falls after the strobe, and vth on
 * its few pF moves far more than att. The strobe edge returns about the same charge through these.
-Xkickp inp strobe cap_cmim w=2.03u l=2.03u     $ 6.2 fF centres the systematic offset over the corners
-Xkickn inn strobe cap_cmim w=2.03u l=2.03u     $ 6.2 fF centres the systematic offset over the corners
+Xkickp inp strobe cap_cmim w=2.49u l=2.49u     $ 9.3 fF centres the systematic offset over the corners
+Xkickn inn strobe cap_cmim w=2.49u l=2.49u     $ 9.3 fF centres the systematic offset over the corners
 
 * LATCH
 Xsupp supp dim vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ long for matching, fires about 0.6 V below vdd

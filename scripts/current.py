@@ -17,7 +17,7 @@ def main():
     setting = simulate.Setting("current")
     logic = simulate.compile_logic(setting, "preset", "preset", [("CODE", CODE)])
     control = "\n".join([
-        "option klu", f"tran 1n {IDLE[1]:g} 0 20n",
+        *simulate.SOLVER, f"tran 1n {IDLE[1]:g} 0 20n",
         f"meas tran q_analog integ i(vanalog) from={FRAME[0]:g} to={FRAME[1]:g}",
         f"meas tran q_reference integ i(vreference) from={FRAME[0]:g} to={FRAME[1]:g}",
         f"meas tran i_idle_analog avg i(vanalog) from={IDLE[0]:g} to={IDLE[1]:g}",

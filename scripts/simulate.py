@@ -94,10 +94,16 @@ def run(setting, name, deck, minutes=30):
     return log
 
 
+# The operating point of the whole circuit failed at slow_cold, gmin and source stepping included.
+# A 100 Gohm shunt on every node settles it (1 Tohm did not at the trim search, 10 Gohm did). It adds
+# about 10 pA a node, which the idle current of the current bench includes.
+SOLVER = ["option klu", "option rshunt=1e11"]
+
+
 def traces_control(stop_s, table, step_s=1e-9, extra=()):
     """A transient to stop_s whose chosen nodes are written on an even grid for measure.read_table."""
     nodes = " ".join([*TRACES, *(f"v({name})" for name in extra)])
-    return "\n".join(["option klu", f"tran {step_s:g} {stop_s:g} 0 20n", f"linearize {nodes}",
+    return "\n".join([*SOLVER, f"tran {step_s:g} {stop_s:g} 0 20n", f"linearize {nodes}",
                       "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {nodes}"])
 
 
