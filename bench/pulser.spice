@@ -1,6 +1,5 @@
 * Resonant pulser bench models: battery, inductor, core, transducer, top capacitor
 
-.param vbat=3.6
 .param lind=10u
 .param c0=470p
 .param ctop=2p

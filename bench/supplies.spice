@@ -1,6 +1,5 @@
 * Supplies and reference of the IP bench
 
-.param vref=1.0
 
 * SUPPLIES
 * Zero-volt sources read the analog supply and the reference current.

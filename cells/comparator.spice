@@ -2,8 +2,8 @@
 
 * PREAMPLIFIER
 Xtail tail strobe vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum width and long, about 17 uA
-Xinp  dim inp tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, narrow so the tail stays low at 0.99 V input
-Xinn  dip inn tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, narrow so the tail stays low at 0.99 V input
+Xinp  dim inp tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, long so the tail node sits low at a 0.99 V input
+Xinn  dip inn tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, long so the tail node sits low at a 0.99 V input
 Xprem dim strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
 Xprep dip strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
 Xcapm dim vss cap_cmim w=4.5u l=4.5u     $ 30 fF with the latch gates sets the integration time and the noise
@@ -13,8 +13,8 @@ Cwiredim dim vss 3f       $ wire estimate
 Cwiredip dip vss 3f       $ wire estimate
 
 * KICKBACK COMPENSATION
-* The input pair draws charge from both inputs as the tail node falls after the strobe, and vth on
-* its few pF moves far more than att. The strobe edge returns about the same charge through these.
+* The input pair draws charge from both inputs while the tail and DI nodes fall, and vth on its
+* few pF moves far more than att. The strobe edge returns about the same charge through these.
 Xkickp inp strobe cap_cmim w=2.49u l=2.49u     $ 9.3 fF centres the systematic offset over the corners
 Xkickn inn strobe cap_cmim w=2.49u l=2.49u     $ 9.3 fF centres the systematic offset over the corners
 
