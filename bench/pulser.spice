@@ -1,5 +1,3 @@
-* Resonant pulser bench models: battery, inductor, core, transducer, top capacitor
-
 .param lind=10u
 .param c0=470p
 .param ctop=2p

@@ -1,6 +1,3 @@
-* Supplies and reference of the IP bench
-
-
 * SUPPLIES
 * Zero-volt sources read the analog supply and the reference current.
 vsupply vdd 0 {vdd}

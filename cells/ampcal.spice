@@ -1,5 +1,3 @@
-* ampcal top level: analog blocks, output buffers and the search logic
-
 .subckt ampcal att vref chg dump trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req
 + busy cal_done range_err drift_hi drift_lo vdda vddd vss
 

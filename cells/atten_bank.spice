@@ -1,5 +1,3 @@
-* Attenuator bank below the off-chip top capacitor
-
 .subckt atten_bank att sel15 sel20 sel25 sel30 att_rst vdd vss
 
 * BASE GROUP

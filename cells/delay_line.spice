@@ -1,5 +1,3 @@
-* Fine delay: tapped inverter line, 4:1 tap mux and charge gate
-
 .subckt delay_line stop run fine_sel1 fine_sel0 chg vdd vss
 
 * INPUT BUFFER

@@ -1,5 +1,3 @@
-"""Trim search, the eight-pulse 30 V search and a ninth pulse, on transistors at one corner."""
-
 import sys
 
 import measure

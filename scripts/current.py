@@ -1,5 +1,3 @@
-"""Average analog current at 10 kHz: the charge of one operating frame plus the idle current."""
-
 import sys
 
 import measure

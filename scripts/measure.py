@@ -1,5 +1,3 @@
-"""Frame-by-frame readings of the pulser calibration from simulated waveforms."""
-
 import dataclasses
 
 import numpy as np

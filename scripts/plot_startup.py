@@ -1,5 +1,3 @@
-"""Plot of the typical power-up calibration: held transducer voltage at every strobe, and one frame."""
-
 import sys
 
 import matplotlib

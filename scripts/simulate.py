@@ -1,5 +1,3 @@
-"""Decks of the whole IP on its bench, run in ngspice, and the production trim search."""
-
 import os
 import re
 import subprocess

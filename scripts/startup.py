@@ -1,5 +1,3 @@
-"""Whole power-up calibration of the five levels, then operating pulses with and without battery drift."""
-
 import sys
 
 import numpy as np

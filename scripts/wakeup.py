@@ -1,5 +1,3 @@
-"""Wake-up from power-down to the first valid comparison, on the logic's own operating frames."""
-
 import sys
 
 import measure
