@@ -1,7 +1,7 @@
 .subckt comparator inp inn strobe dec valid vdd vss
 
 * PREAMPLIFIER
-Xtail tail strobe vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum width and long, about 17 uA
+Xtail tail strobe vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum width and long, about 15 uA
 Xinp  dim inp tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, long so the tail node sits low at a 0.99 V input
 Xinn  dip inn tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, long so the tail node sits low at a 0.99 V input
 Xprem dim strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
@@ -19,8 +19,8 @@ Xkickp inp strobe cap_cmim w=2.49u l=2.49u     $ 9.3 fF centres the systematic o
 Xkickn inn strobe cap_cmim w=2.49u l=2.49u     $ 9.3 fF centres the systematic offset over the corners
 
 * LATCH
-Xsupp supp dim vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ long for matching, fires about 0.6 V below vdd
-Xsupn supn dip vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ long for matching, fires about 0.6 V below vdd
+Xsupp supp dim vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ long for matching, fires about 0.65 V below vdd
+Xsupn supn dip vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ long for matching, fires about 0.65 V below vdd
 Xlatpp outp outn supp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ beyond minimum length for matching
 Xlatpn outn outp supn vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ beyond minimum length for matching
 Xlatnp outp outn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ beyond minimum length for matching
