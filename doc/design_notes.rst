@@ -74,3 +74,55 @@ Hold capacitor of the reference
 A 2.5 pF hold capacitor let tap 0 settle from a rail only after 1.3 us at slow_cold, because the mux
 gates add several pF of their own. It is 1.5 pF, and the slowest tap (0, from 1.0 V) settles in
 789 ns at slow_cold (``bench/ref_taps.sp`` hand runs).
+
+Operating point of the whole circuit at slow_cold
+-------------------------------------------------
+
+The 30 V search at slow_cold stopped before it began: "Transient op failed, timestep too small", after
+gmin and source stepping had failed too.
+
+- Cause: nodes of the reference mux that only leakage holds at 0 C, and logic outputs that read as
+  undefined before the logic's first event. The bench switch of the pulser also overflowed its
+  exponent during Newton steps.
+- Fix: undefined logic outputs are driven to 0 V, the bench switch clips its exponent, and the
+  whole-circuit runs put a 100 Gohm shunt on every node. A 1 Tohm shunt still failed the trim search at
+  27 C on ss models, and 10 Gohm would add about 0.1 uA to the idle current.
+
+Comparator kickback set a systematic offset
+-------------------------------------------
+
+With the threshold on its hold capacitor and att on tens of pF, the input pair pulled vth about 19
+times further than att while it integrated. That read as -1.5 to -2.5 mV of systematic offset, outside
+the 1 mV that defines a valid comparison.
+
+- Fix: two 9.3 fF cmim from the strobe to the inputs return about the same charge on the strobe edge.
+  The trip point in 2 us frames is now +0.14 mV at tt, +0.44 mV at slow_cold and -0.44 mV at
+  fast_hot (hand trip-point scans).
+
+Comparator input pair at 0.99 V common mode
+-------------------------------------------
+
+- A cascode on the input pair put the pair in triode at 0.99 V common mode on a 1.08 V supply, and the
+  gain collapsed. It was removed.
+- A wide pair in weak inversion let the first-stage nodes merge into the tail before the latch fired at
+  0.99 V and slow_cold, and one mismatch sample tripped beyond 20 mV. The pair is now 6/2.67 um.
+- At 0.99 V and slow_cold one sample still reads -6.3 mV against -3.6 mV at 0.8 V and tt. No row
+  covers that common mode, and the model must take it into account where the trim places vth high.
+
+Offset bench resolution
+-----------------------
+
+A maximum step of 0.5 ns moved the trip point of ``bench/offset.sp`` by four of its 0.1 mV steps. The
+bench keeps 0.2 ns. Its strobes come every 40 ns, so only the spread of its samples stands for the
+2 us frames, not their mean.
+
+Fine taps at the corners
+------------------------
+
+``signoff sim signoff/ampcal.toml delay_taps`` (all corners, 0 and 70 C) shows the plain inverter line
+spread wider than the 7 ns step of the error budget. At slow_cold tap 3 lies 2.7 ns (0 C) and 6.3 ns
+(70 C) beyond the next coarse code, so the code-to-time map is not monotonic there, and at fast_hot the
+gap from tap 3 to the next coarse code is 9.6 ns. The typical corner gives steps of 4.8 to 5.9 ns. The
+``calibrate`` hand runs still met the 30 V row at all three corners, and the stretch row ``fine_step``
+prints the figure in every sign-off run. Stages whose current follows the reference string are the
+planned fix, with the corners work.

@@ -1,5 +1,3 @@
-import sys
-
 import measure
 import simulate
 
@@ -42,13 +40,7 @@ def main():
     print(f"cal30_code = {final.code}")
     print(f"cal30_error_v = {ninth.held_v - 30.0:.4f}")
     print(f"alone_minus_ninth_v = {alone[0].held_v - ninth.held_v:.4f}")
-    print("figures from the schematic netlists of every block (transistors); no extracted layout yet")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (simulate.SimulationError, measure.MeasureError) as error:
-        print(f"calibrate failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("calibrate", main)

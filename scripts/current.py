@@ -1,6 +1,3 @@
-import sys
-
-import measure
 import simulate
 
 CODE = 180
@@ -31,13 +28,7 @@ def main():
     print(f"reference_charge_pc = {values['q_reference'] * 1e12:.3f}")
     print(f"idle_current_na = {idle * 1e9:.3f}")
     print(f"iavg_ua = {average * 1e6:.4f}")
-    print("figures from the schematic netlists of every block (transistors); no extracted layout yet")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (simulate.SimulationError, measure.MeasureError) as error:
-        print(f"current failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("current", main)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import measure
@@ -23,6 +24,16 @@ TRACE_NAMES = ["tx", "run", "stop", "fs1", "fs0", "strobe", "dec", "valid", "sel
 
 class SimulationError(RuntimeError):
     """ngspice failed, or its run holds no usable result."""
+
+
+def bench_main(name, main):
+    """Run a bench; a failed simulation or measurement ends it with a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("figures from the schematic netlists of every block (transistors); no extracted layout yet")
 
 
 class Setting:

@@ -1,5 +1,3 @@
-import sys
-
 import numpy as np
 
 import measure
@@ -74,14 +72,8 @@ def main():
         print(f"pulse{index}_held_v = {frame.held_v:.4f}")
         print(f"pulse{index}_{flag_name} = {int(flag)}")
     print(f"drift_errors = {disagree}")
-    print("figures from the schematic netlists of every block (transistors); no extracted layout yet")
     np.savez_compressed(setting.folder / "startup_traces.npz", **{name: table[name] for name in ("time", "tx", "att", "vth", "strobe")})
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (simulate.SimulationError, measure.MeasureError) as error:
-        print(f"startup failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("startup", main)

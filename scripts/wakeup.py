@@ -1,5 +1,3 @@
-import sys
-
 import measure
 import simulate
 
@@ -42,13 +40,7 @@ def main():
     logic = simulate.compile_logic(setting, "preset", "preset", [("CODE", CODE)])
     figures = wake(setting, logic, 0.0) + wake(setting, logic, 1.0)
     print(f"wakeup_ns = {max(figures):.1f}")
-    print("figures from the schematic netlists of every block (transistors); no extracted layout yet")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (simulate.SimulationError, measure.MeasureError) as error:
-        print(f"wakeup failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("wakeup", main)
