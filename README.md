@@ -29,7 +29,38 @@ level, and flags drift without changing the stored codes.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one CI run of commit 1dafa74 in a fresh clone (`make test`, which runs
+`signoff run signoff/ampcal.toml -j 8`), from the schematic netlists of every block on transistors.
+None is extracted yet, and the model does not exist yet.
+
+| row | limit | tt | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | +0.076 V | +0.068 V | -0.155 V | schematic, transistors |
+| final code fired alone minus the ninth pulse | | +1.5 mV | +1.2 mV | -2.5 mV | schematic, transistors |
+| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.079 V (worst of -0.046, -0.079, -0.049, +0.019, +0.075 V) | | | schematic, transistors |
+| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | | | schematic, transistors |
+| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 ns | 911 ns | 907 ns | schematic, transistors |
+| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 2.03 mV | | | schematic, transistors |
+| comparator noise, estimate from .noise (`noise`) | 300 uV | 128 uV | 116 uV | 142 uV | schematic, estimate |
+| average analog current at 10 kHz (`average_current`) | 1 uA | 0.211 uA | | | schematic, transistors |
+| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.3 ns | 11.9 ns | 8.9 ns | schematic, transistors |
+| largest step between charge times, worst of 0 and 70 C (`fine_step`, own stretch row) | 7 ns | 5.9 ns | 8.9 ns | 9.6 ns | schematic, transistors |
+| all levels over battery, L, C0 and offset (`levels_error`) | 1.0 V | not built | | | model |
+| model code minus transistor code (`model_agreement`) | +-1 fine step | not built | | | model |
+| logic bench, reset test, flow slack and routing | | not built | | | |
+
+The trim found at 27 C was 33 for tt, 15 for the slow process and 54 for the fast one (pins 0 to 63,
+32 nominal). The idle current in the `current` figure includes about 11 nA of the solver's node shunts.
+The stretch row `fine_step` gates nothing; its misses at slow_cold and fast_hot are the plain inverter
+line's spread, which the corners work will replace. Rows not met and parts not built are listed in
+`signoff/pending`.
+
+![Power-up search and operating pulses at tt](doc/startup_tt.png)
+
+The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the same CI run: the
+held transducer voltage at every strobe of the 40 search frames and the four operating pulses (10 V
+twice at 3.6 V, 30 V at 4.2 V and at 3.0 V), and the eighth 30 V frame with att scaled to the
+transducer.
 
 ## Running it
 
@@ -61,7 +92,12 @@ means that everything that failed is in `signoff/pending`, which CI prints.
 
 ## Simulation rate and CI time
 
-SIMULATION_RATE
+The whole circuit (every block on transistors, the logic in Icarus) simulates at about 3.7 us of
+circuit time per minute of one core: the 18.1 us of the 30 V search and ninth pulse took 292 s at tt in
+the CI run above, with eight runs sharing the machine's eight cores. The 434 transistors of the
+reference's mux take most of each time step. `startup` (the 80 us search, four operating pulses 10 us
+apart and the trim search) is the longest bench, at 29 minutes. CI took 44 (2634 s) minutes on
+eight cores, against an aim of 30, because `startup` alone exceeds it.
 
 ## Notes on the benches
 
