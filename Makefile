@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/ampcal_ctrl.sv
 COSIM := bench/cosim_top.sv bench/cal30_frames.sv bench/ctrl_preset.sv $(RTL)
 
-.PHONY: all setup rtl calibration plots test unit signoff clean
+.PHONY: all setup rtl calibration plots test unit signoff reset-run clean
 
 all: setup rtl calibration plots
 
@@ -27,6 +27,11 @@ calibration: rtl
 
 plots:
 	$(PYTHON) scripts/plot_startup.py build/run/startup-tt/startup_traces.npz doc/startup_tt.png
+
+# Reset during the first 30 V charge on transistors, with its result kept in build/run
+reset-run:
+	mkdir -p build/run
+	$(PYTHON) scripts/reset_run.py | tee build/run/reset_run.txt
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,8 @@
 module cosim_top #(
   parameter int VARIANT    = 0,   // 0 search logic, 1 30 V frame wrapper, 2 stored codes loaded
   parameter int ALONE_CODE = -1,
-  parameter int CODE       = 180
+  parameter int CODE       = 180,
+  parameter int RESET_AGAIN_NS = 0  // a second 50 ns reset at this time, for the reset-during-charge run
 ) (
   input  logic [5:0] trim,
   input  logic [2:0] level,
@@ -36,7 +37,13 @@ module cosim_top #(
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   always #10 clk = !clk;
-  initial #100 rst_n = 1'b1;
+  initial begin
+    #100 rst_n = 1'b1;
+    if (RESET_AGAIN_NS > 100) begin
+      #(RESET_AGAIN_NS - 100) rst_n = 1'b0;
+      #50 rst_n = 1'b1;
+    end
+  end
 
   generate
     if (VARIANT == 1) begin : wrapped

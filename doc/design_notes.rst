@@ -126,3 +126,17 @@ gap from tap 3 to the next coarse code is 9.6 ns. The typical corner gives steps
 ``calibrate`` hand runs still met the 30 V row at all three corners, and the stretch row ``fine_step``
 prints the figure in every sign-off run. Stages whose current follows the reference string are the
 planned fix, with the corners work.
+
+Reset during a charge
+---------------------
+
+``make reset-run`` (``scripts/reset_run.py``, tt, hand header) takes the failing case of the plan's
+review: 4.2 V battery, inductor and C0 at -20%, and a 50 ns reset at 700 ns, inside the first 30 V
+charge. ``dump`` rose 0.50 ns after the reset, att stayed above -0.094 V (the review's case reached
+-0.95 V), and the restarted search judged code 128 above (41.3 V), then 64 and 96 below.
+
+The transducer still held 2.46 V when the restarted frame released ``dump``, because a 50 ns reset
+leaves the motional branch ringing and the first frame after it dumps for only four clocks. The first
+restarted frame therefore starts from that residue. This is not fixed yet and stands in
+``signoff/pending`` (``reset_restart_residual``). Holding ``dump`` for one whole frame after a reset is
+the obvious cure.

@@ -30,8 +30,9 @@ Where that test belongs to later work it is named as such, and the item stands i
      - high
      - ``dump`` and ``att_rst`` are asserted asynchronously in reset and between frames, and released
        at clock 4 of each frame.
-     - The logic test ``tests/rtl/tb_reset.sv`` resets during a charge. The transistor run of a reset
-       during a charge is later work (pending ``reset_during_charge``).
+     - The logic test ``tests/rtl/tb_reset.sv`` resets during a charge. ``make reset-run`` resets the
+       transistor circuit during the first 30 V charge in the failing case, and its result is kept in
+       the design notes.
    * - R3
      - At 4.2 V with L and C0 at -20% the 10 V level may hold 9.6 V, and a -4% lower window then sets
        ``drift_lo`` with no drift.

@@ -75,8 +75,7 @@ def ip_deck(setting, title, stimulus, control, logic, overrides=()):
     image = f"./{Path(logic).name}"
     if image != image.lower() or Path(logic).parent != setting.folder:
         raise SimulationError(f"{logic} must lie in the run folder and have a lower-case name")
-    lines = [f"* {title}", setting.header, setting.netlist, *overrides,
-             f'.include "{ROOT / "bench" / "pulser.spice"}"',
+    lines = [f"* {title}", setting.header, setting.netlist, f'.include "{ROOT / "bench" / "pulser.spice"}"', *overrides,
              (ROOT / "cells" / "ampcal.spice").read_text().replace("$ROOT/build/rtl/cosim_top.vvp", image),
              (ROOT / "bench" / "supplies.spice").read_text(), IP_INSTANCE, stimulus,
              ".control", "set num_threads=1", control, ".endc", ".end"]
