@@ -71,6 +71,8 @@ On a fresh machine with the tools of this workplace (ngspice 45, Icarus 13, the 
     make test     # all of CI: unit tests, Icarus tests of the logic, then signoff run on every configuration
 
 `make` writes the calibration's figures to `build/run/startup.txt` and its plot to `doc/startup_tt.png`.
+`make reset-run` resets the circuit during the first 30 V charge, outside CI, and keeps its figures in
+`build/run/reset_run.txt`. The last result is in `doc/design_notes.rst`.
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` runs it whole
 on `signoff/ampcal.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
