@@ -16,8 +16,8 @@ held 0.993 V more than the ninth pulse.
   changeover and switch has L/R = 1.46 us, so the current left by the ringing after the transfer was
   still flowing when the next charge began.
 - Fix: the inductor is dumped through 200 ohm. A hand run of the core alone (two 880 ns charges 2 us
-  apart) now differs by 1.7 mV between the pulses, against 0.94 V before, and ``calibrate`` at tt
-  reads ``alone_minus_ninth_v`` = -0.0010 V.
+  apart) now differs by 1.7 mV between the pulses, against 0.94 V before. A hand run of ``calibrate``
+  at tt then read ``alone_minus_ninth_v`` = -0.0010 V, and the CI run in the README +0.0015 V.
 
 Whole-circuit simulation was too slow to run in CI
 --------------------------------------------------
