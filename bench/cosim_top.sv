@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module cosim_top #(
-  parameter int VARIANT    = 0,   // 0 search logic, 1 30 V frame wrapper, 2 stored codes loaded
+  parameter int VARIANT    = 0,   // 0 search logic, 1 30 V frame wrapper, 2 stored codes loaded, 3 settle frame skipped
   parameter int ALONE_CODE = -1,
   parameter int CODE       = 180,
   parameter int RESET_AGAIN_NS = 0  // a second 50 ns reset at this time, for the reset-during-charge run
@@ -12,6 +12,7 @@ module cosim_top #(
   input  logic       tx_req,
   input  logic       dec,
   input  logic       valid,
+  input  logic       late,
   output logic       run,
   output logic       stop,
   output logic [1:0] fine_sel,
@@ -28,7 +29,9 @@ module cosim_top #(
   output logic       cal_done,
   output logic       range_err,
   output logic       drift_hi,
-  output logic       drift_lo
+  output logic       drift_lo,
+  output logic       delay_en,
+  output logic [3:0] delay_trim
 );
 
   // Clock and reset are made here, inside the logic simulator. Fed from ngspice, an edge was handed to
@@ -50,6 +53,8 @@ module cosim_top #(
       cal30_frames #(.ALONE_CODE(ALONE_CODE)) logic_block (.*);
     end else if (VARIANT == 2) begin : wrapped
       ctrl_preset #(.CODE(CODE)) logic_block (.*);
+    end else if (VARIANT == 3) begin : wrapped
+      ctrl_skip_settle logic_block (.*);
     end else begin : wrapped
       ampcal_ctrl logic_block (.*);
     end

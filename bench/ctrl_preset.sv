@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 module ctrl_preset #(
-  parameter logic [7:0] CODE = 8'd180  // stored for every level
+  parameter logic [7:0] CODE = 8'd180,     // stored for every level
+  parameter logic [3:0] DELAY_TRIM = 4'd8  // as if the settle frame had found it
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,6 +12,7 @@ module ctrl_preset #(
   input  logic       tx_req,
   input  logic       dec,
   input  logic       valid,
+  input  logic       late,
   output logic       run,
   output logic       stop,
   output logic [1:0] fine_sel,
@@ -27,7 +29,9 @@ module ctrl_preset #(
   output logic       cal_done,
   output logic       range_err,
   output logic       drift_hi,
-  output logic       drift_lo
+  output logic       drift_lo,
+  output logic       delay_en,
+  output logic [3:0] delay_trim
 );
 
   ampcal_ctrl ctrl (.*);
@@ -38,6 +42,9 @@ module ctrl_preset #(
     @(posedge rst_n);
     #1;
     for (int index = 0; index < 5; index++) ctrl.codes[index] = CODE;
+    ctrl.settling   = 1'b0;
+    ctrl.delay_trim = DELAY_TRIM;
+    ctrl.delay_en   = 1'b0;
     ctrl.mode     = ctrl.IDLE;
     ctrl.cal_done = 1'b1;
     ctrl.busy     = 1'b0;

@@ -3,21 +3,20 @@ import simulate
 
 PULSER = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
                     "xtop tx att 0 top_cap", "vtx_req tx_req 0 0"])
-FRAME_S = 100 * measure.CLOCK_PERIOD
-START_S = 110e-9
+START_S = simulate.RESET_RELEASE_S + simulate.SETTLE_S + 10e-9
 
 
-def held_frames(setting, name, logic, trim, frames):
+def held_frames(setting, name, logic, trim, frames, overrides=()):
+    """Frames of the 30 V level after the settle frame, which trims the fine taps first."""
     deck = simulate.ip_deck(setting, name, PULSER + "\n" + simulate.pins(trim, 4),
-                            simulate.traces_control(START_S + frames * FRAME_S, f"{name}.txt"), logic)
+                            simulate.traces_control(START_S + frames * simulate.FRAME_S, f"{name}.txt"), logic, overrides)
     simulate.run(setting, name, deck)
     return measure.frames(simulate.read_traces(setting.folder / f"{name}.txt"), setting.vdd)
 
 
 def main():
     setting = simulate.Setting("calibrate")
-    logic = simulate.compile_logic(setting, "ampcal_ctrl")
-    trim, judged = simulate.trim_search(setting, logic)
+    trim, judged = simulate.trim_search(setting)
     print(f"trim = {trim}")
     print(f"trim_trials = {len(judged)}")
 

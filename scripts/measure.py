@@ -1,7 +1,10 @@
 import dataclasses
+import re
+from pathlib import Path
 
 import numpy as np
 
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "ampcal_pkg.sv"
 CLOCK_PERIOD = 20e-9
 LEVEL_VOLTS = (10.0, 15.0, 20.0, 25.0, 30.0)
 WINDOW_UP = 8
@@ -11,6 +14,20 @@ TRIM_STEP = 0.005
 
 class MeasureError(ValueError):
     """The waveforms do not hold what the measurement needs."""
+
+
+def package_constants(path=PACKAGE):
+    """The integer localparams of the logic's package, so benches count frames as the logic does."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    found = dict(re.findall(r"(?m)^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text))
+    needed = ("FRAME_CLOCKS", "SETTLE_FRAMES", "SEARCH_FRAMES", "WINDOW30_START")
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return {name: int(value) for name, value in found.items()}
 
 
 @dataclasses.dataclass
@@ -61,15 +78,23 @@ def level_of(pattern):
     return patterns[tuple(pattern)]
 
 
-def frames(table, vdd):
-    """One Frame for each strobe: the fired code, the held transducer voltage at the strobe, and the decision."""
+def frames(table, vdd, window30=None):
+    """One Frame for each strobe of a charge: the fired code, the held transducer voltage at the strobe, and the decision.
+
+    Strobes with run low are the delay line's trim trials and are passed over. The 30 V level charges
+    window30 clocks longer than its coarse code says.
+    """
     for name in ("time", "tx", "run", "stop", "fs1", "fs0", "strobe", "dec", "valid", "sel15", "sel20", "sel25", "sel30"):
         if name not in table:
             raise MeasureError(f"the waveforms lack {name}")
+    if window30 is None:
+        window30 = package_constants()["WINDOW30_START"]
     time, half = table["time"], vdd / 2
     runs, stops = crossings(time, table["run"], half), crossings(time, table["stop"], half)
     found = []
     for strobe in crossings(time, table["strobe"], half):
+        if value_at(time, table["run"], strobe) < half:
+            continue
         started, stopped = runs[runs < strobe], stops[stops < strobe]
         if not len(started) or not len(stopped) or stopped[-1] < started[-1] - CLOCK_PERIOD / 2:
             raise MeasureError(f"the strobe at {strobe:.4g} s has no run and stop before it")
@@ -77,10 +102,14 @@ def frames(table, vdd):
         if abs(coarse - round(coarse)) > 0.2:
             raise MeasureError(f"run to stop is {coarse:.2f} clocks at {strobe:.4g} s")
         bits = [value_at(time, table[name], strobe) > half for name in ("fs1", "fs0", "sel15", "sel20", "sel25", "sel30")]
+        level = level_of(bits[2:])
+        coarse = int(round(coarse)) - (window30 if level == 4 else 0)
+        if coarse < 0:
+            raise MeasureError(f"a 30 V charge of {coarse + window30} clocks at {strobe:.4g} s is shorter than its window start")
         sample = strobe + 3 * CLOCK_PERIOD - 1e-9
         valid = value_at(time, table["valid"], sample) > half
         dec = value_at(time, table["dec"], sample) > half
-        found.append(Frame(strobe, level_of(bits[2:]), 4 * int(round(coarse)) + 2 * bits[0] + bits[1],
+        found.append(Frame(strobe, level, 4 * coarse + 2 * bits[0] + bits[1],
                            value_at(time, table["tx"], strobe), valid and not dec, valid))
     return found
 

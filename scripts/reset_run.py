@@ -3,7 +3,7 @@ import numpy as np
 import measure
 import simulate
 
-RESET_S = 700e-9          # inside the first 30 V charge, which runs from about 210 to 850 ns
+RESET_S = 2.9e-6          # inside the first 30 V charge, which runs from 2.2 to about 3.08 us
 FRAMES_AFTER = 3
 # The failing case of the plan's review: 4.2 V battery, inductor and C0 at -20%.
 CASE = [".param vbat=4.2 lind=8u c0=376p"]
@@ -14,7 +14,7 @@ def main():
     logic = simulate.compile_logic(setting, "search", "search", [("RESET_AGAIN_NS", round(RESET_S * 1e9))])
     stimulus = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
                           "xtop tx att 0 top_cap", "vtx_req tx_req 0 0", simulate.pins(32, 4)])
-    stop_s = RESET_S + 60e-9 + FRAMES_AFTER * 100 * measure.CLOCK_PERIOD
+    stop_s = RESET_S + 60e-9 + simulate.SETTLE_S + FRAMES_AFTER * simulate.FRAME_S
     deck = simulate.ip_deck(setting, "reset_run", stimulus, simulate.traces_control(stop_s, "reset_run.txt", extra=["dump"]),
                             logic, CASE)
     simulate.run(setting, "reset_run", deck)

@@ -123,8 +123,13 @@ def read_traces(path, extra=()):
     return dict(zip(names, raw.values()))
 
 
-LOGIC_FILES = ("bench/cosim_top.sv", "bench/cal30_frames.sv", "bench/ctrl_preset.sv", "rtl/ampcal_ctrl.sv")
-VARIANTS = {"search": 0, "frames30": 1, "preset": 2}
+LOGIC_FILES = ("rtl/ampcal_pkg.sv", "bench/cosim_top.sv", "bench/cal30_frames.sv", "bench/ctrl_preset.sv",
+               "bench/ctrl_skip_settle.sv", "rtl/ampcal_ctrl.sv")
+VARIANTS = {"search": 0, "frames30": 1, "preset": 2, "skip_settle": 3}
+CONSTANTS = measure.package_constants()
+FRAME_S = CONSTANTS["FRAME_CLOCKS"] * measure.CLOCK_PERIOD
+SETTLE_S = CONSTANTS["SETTLE_FRAMES"] * FRAME_S
+RESET_RELEASE_S = 100e-9  # bench/cosim_top.sv
 
 
 def compile_logic(setting, name, variant="search", parameters=()):
@@ -168,12 +173,14 @@ def pins(trim, level=0):
     return "\n".join(lines)
 
 
-def trim_search(setting, logic):
+def trim_search(setting):
     """Production trim at 27 C and 1.2 V for the corner's process: the smallest trim whose threshold lies above 30 V.
 
     The transducer is held at exactly 30 V by the tester, and the first search frame of the 30 V level
-    (code 128) strobes the comparator. Each trial is one short run from reset.
+    (code 128) strobes the comparator. The tester holds the transducer, so the logic skips its settle
+    frame. Each trial is one short run from reset.
     """
+    logic = compile_logic(setting, "trim_run", "skip_settle")
     stimulus = "\n".join(["* Tester: transducer node held at 30 V, ramped after the bank is released",
                           "vtester tx 0 pwl(0 0 300n 0 400n 30)", "xtop tx att 0 top_cap",
                           "xload_chg nc_chg chg vdd 0 sg13g2_buf_4", "xload_dump nc_dump dump vdd 0 sg13g2_buf_4",
@@ -183,7 +190,7 @@ def trim_search(setting, logic):
 
     def above(trim):
         deck = ip_deck(setting, f"trim search, trim {trim}", stimulus.replace("{pins}", pins(trim, 4)),
-                       traces_control(1.3e-6, f"trim{trim}.txt"), logic, overrides)
+                       traces_control(1.5e-6, f"trim{trim}.txt"), logic, overrides)
         log = run(setting, f"trim{trim}", deck)
         if "TEMP = 27" not in log:
             raise SimulationError("the trim search did not run at 27 C")

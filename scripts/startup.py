@@ -3,9 +3,12 @@ import numpy as np
 import measure
 import simulate
 
-CALIBRATION_END_S = 110e-9 + 40 * 100 * measure.CLOCK_PERIOD
-FIRST_PULSE_S = 82e-6
-SPACING_S = 10e-6
+CALIBRATION_END_S = (simulate.RESET_RELEASE_S + simulate.SETTLE_S
+                     + simulate.CONSTANTS["SEARCH_FRAMES"] * simulate.FRAME_S + 10e-9)
+FIRST_PULSE_S = 84e-6
+# An operating frame lasts at most 2.5 us. The battery steps 1.5 us before a pulse, after the last one ended.
+SPACING_S = 5e-6
+BATTERY_LEAD_S = 1.5e-6
 # Level and battery of each operating pulse. Each level alternates upper and lower windows, upper first,
 # so the 10 V pulses at 3.6 V must raise no flag, the 30 V one at 4.2 V drift_hi and the one at 3.0 V drift_lo.
 PULSES = [(0, 3.6), (0, 3.6), (4, 4.2), (4, 3.0)]
@@ -17,7 +20,7 @@ def stimulus(trim):
     for index, (level, volts) in enumerate(PULSES):
         start = FIRST_PULSE_S + index * SPACING_S
         if volts != battery[-1][1]:
-            battery += [(start - 3e-6, battery[-1][1]), (start - 2.99e-6, volts)]
+            battery += [(start - BATTERY_LEAD_S, battery[-1][1]), (start - BATTERY_LEAD_S + 10e-9, volts)]
         for bit in range(3):
             high = level >> bit & 1
             if high != level_bits[bit][-1][1]:
@@ -39,7 +42,7 @@ def stimulus(trim):
 def main():
     setting = simulate.Setting("startup")
     logic = simulate.compile_logic(setting, "ampcal_ctrl")
-    trim, _ = simulate.trim_search(setting, logic)
+    trim, _ = simulate.trim_search(setting)
     print(f"trim = {trim}")
 
     extra = ["drift_hi", "drift_lo", "cal_done", "range_err"]

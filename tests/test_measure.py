@@ -54,7 +54,7 @@ def test_crossings_interpolate_both_edges():
 
 
 def test_frame_reads_code_held_voltage_and_decision():
-    found = measure.frames(frame_table([(0.0, 44, 2, 29.8, True), (2e-6, 45, 0, 30.6, False)]), VDD)
+    found = measure.frames(frame_table([(0.0, 56, 2, 29.8, True), (2e-6, 57, 0, 30.6, False)]), VDD, window30=12)
     assert [frame.code for frame in found] == [178, 180]
     assert [frame.held_v for frame in found] == pytest.approx([29.8, 30.6])
     assert [frame.below for frame in found] == [True, False]
@@ -62,8 +62,18 @@ def test_frame_reads_code_held_voltage_and_decision():
 
 
 def test_fine_bits_keep_their_order():
-    found = measure.frames(frame_table([(0.0, 10, 1, 5.0, True), (2e-6, 10, 2, 5.0, True)]), VDD)
+    found = measure.frames(frame_table([(0.0, 22, 1, 5.0, True), (2e-6, 22, 2, 5.0, True)]), VDD, window30=12)
     assert [frame.code for frame in found] == [41, 42]
+
+
+def test_only_the_30v_level_has_a_window():
+    found = measure.frames(frame_table([(0.0, 44, 2, 25.0, True)], level_bits=(1, 1, 1, 0)), VDD, window30=12)
+    assert [(frame.level, frame.code) for frame in found] == [(3, 178)]
+
+
+def test_30v_charge_shorter_than_its_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.frames(frame_table([(0.0, 11, 0, 5.0, True)]), VDD, window30=12)
 
 
 def test_level_follows_thermometer():
@@ -111,11 +121,35 @@ def test_missing_signal_fails():
         measure.frames(table, VDD)
 
 
-def test_strobe_without_run_fails():
-    table = frame_table([(0.0, 44, 2, 29.8, True)])
+def test_trim_trial_strobes_are_passed_over():
+    table = frame_table([(0.0, 56, 2, 29.8, True)])
     table["run"][:] = 0
+    assert measure.frames(table, VDD, window30=12) == []
+
+
+def test_strobe_without_stop_fails():
+    table = frame_table([(0.0, 56, 2, 29.8, True)])
+    table["stop"][:] = 0
     with pytest.raises(measure.MeasureError):
-        measure.frames(table, VDD)
+        measure.frames(table, VDD, window30=12)
+
+
+def test_package_constants_are_read(tmp_path):
+    path = tmp_path / "pkg.sv"
+    path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;  // 2 us\n  localparam int SETTLE_FRAMES = 1;\n"
+                    "  localparam int SEARCH_FRAMES = 40;\n  localparam int WINDOW30_START = 12;\nendpackage\n")
+    assert measure.package_constants(path) == {"FRAME_CLOCKS": 100, "SETTLE_FRAMES": 1, "SEARCH_FRAMES": 40,
+                                               "WINDOW30_START": 12}
+    assert measure.package_constants()["FRAME_CLOCKS"] == 100
+
+
+def test_package_without_a_constant_fails(tmp_path):
+    path = tmp_path / "pkg.sv"
+    path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;\n  localparam int SEARCH_FRAMES = forty;\nendpackage\n")
+    with pytest.raises(measure.MeasureError):
+        measure.package_constants(path)
+    with pytest.raises(measure.MeasureError):
+        measure.package_constants(tmp_path / "missing.sv")
 
 
 def test_garbled_table_fails(tmp_path):

@@ -7,7 +7,7 @@ import pytest
 
 TESTS = Path(__file__).resolve().parent
 BENCHES = TESTS / "rtl"
-DESIGN = TESTS.parent / "rtl" / "ampcal_ctrl.sv"
+DESIGN = [TESTS.parent / "rtl" / "ampcal_pkg.sv", TESTS.parent / "rtl" / "ampcal_ctrl.sv"]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
@@ -23,7 +23,7 @@ def test_bench(bench, tmp_path):
     image = tmp_path / f"{bench.stem}.vvp"
     compiled = subprocess.run(
         [_tool("iverilog"), "-g2012", "-Wall", "-I", str(BENCHES), "-s", bench.stem, "-o", str(image),
-         str(bench), str(BENCHES / "pulser_model.sv"), str(DESIGN)],
+         *(str(path) for path in DESIGN), str(bench), str(BENCHES / "pulser_model.sv")],
         capture_output=True, text=True, timeout=120,
     )
     assert compiled.returncode == 0, f"compile failed\n{compiled.stdout}{compiled.stderr}"

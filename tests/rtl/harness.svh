@@ -1,5 +1,10 @@
 // Shared body of the controller testbenches, included inside each testbench module.
 
+  import ampcal_pkg::*;
+
+  localparam int SETTLE_EDGES = FRAME_CLOCKS * SETTLE_FRAMES;
+  localparam int CAL_EDGES    = FRAME_CLOCKS * (SETTLE_FRAMES + SEARCH_FRAMES);
+
   // DUT AND MODEL
   logic       clk    = 1'b0;
   logic       rst_n  = 1'b0;
@@ -25,6 +30,9 @@
   logic       range_err;
   logic       drift_hi;
   logic       drift_lo;
+  logic       late;
+  logic       delay_en;
+  logic [3:0] delay_trim;
 
   always #10 clk = ~clk;
 
@@ -69,15 +77,29 @@
   bit expect_fired [40];
   int expect_code  [5];
   int expect_pulses;
+  int expect_delay_trim;
+  int expect_trim_trial [TRIM_TRIALS];
 
   function automatic bit out_of_range(input int code);
     return code == 0 || code == 255;
+  endfunction
+
+  // Clocks from run to stop: the 30 V level adds its window start.
+  function automatic int charge_clocks(input int lvl, input int code);
+    return (code >> 2) + (lvl == 4 ? WINDOW30_START : 0);
   endfunction
 
   task automatic predict;
     int frame;
     int kept;
     int trial;
+    kept = 0;
+    for (int t = 0; t < TRIM_TRIALS; t++) begin
+      trial = kept | (8 >> t);
+      expect_trim_trial[t] = trial;
+      if (trial < pulser.line_trim) kept = trial;
+    end
+    expect_delay_trim = kept;
     frame         = 0;
     expect_pulses = 0;
     for (int lvl = 4; lvl >= 0; lvl--) begin
@@ -85,7 +107,7 @@
       for (int b = 7; b >= 0; b--) begin
         trial = kept | (1 << b);
         expect_trial[frame] = trial;
-        expect_fired[frame] = (lvl == 4) || ((trial >> 2) <= (expect_code[lvl + 1] >> 2));
+        expect_fired[frame] = (lvl == 4) || (charge_clocks(lvl, trial) <= charge_clocks(lvl + 1, expect_code[lvl + 1]));
         if (expect_fired[frame]) begin
           expect_pulses++;
           if (trial <= pulser.target[lvl] && !(lvl == pulser.invalid_level && trial == pulser.invalid_code))
@@ -116,50 +138,86 @@
     int k;
     int c;
     int lvl;
+    int trial_stop;
     bit fired;
     bit error_due;
-    if (rst_n && watch_calibration && edges >= 1 && edges <= 4000) begin
+    bit in_trial;
+    if (rst_n && watch_calibration && edges >= 1 && edges <= CAL_EDGES) begin
       e     = edges - 1;
-      frame = e / 100;
-      k     = e % 100;
-      c     = expect_trial[frame] >> 2;
-      lvl   = 4 - frame / 8;
-      fired = expect_fired[frame];
+      k     = e % FRAME_CLOCKS;
       if (k == 0) frame_misses = 0;
 
-      if (e < 3999) begin
+      if (e < CAL_EDGES - 1) begin
         frame_expect(busy, 1'b1, "busy", k);
         frame_expect(ref_en, 1'b1, "ref_en", k);
+        frame_expect(delay_en, 1'b1, "delay_en", k);
         frame_expect(cal_done, 1'b0, "cal_done", k);
-        frame_expect(trim_sel == trim + 20, 1'b1, $sformatf("trim_sel = %0d", trim_sel), k);
-        frame_expect(sel15, lvl >= 1, "sel15", k);
-        frame_expect(sel20, lvl >= 2, "sel20", k);
-        frame_expect(sel25, lvl >= 3, "sel25", k);
-        frame_expect(sel30, lvl >= 4, "sel30", k);
       end else begin
         frame_expect(busy, 1'b0, "busy after the last frame", k);
         frame_expect(ref_en, 1'b0, "ref_en after the last frame", k);
+        frame_expect(delay_en, 1'b0, "delay_en after the last frame", k);
         frame_expect(cal_done, 1'b1, "cal_done after the last frame", k);
       end
 
-      frame_expect(dump, !(fired && k >= 4 && k < 23 + c), "dump", k);
-      frame_expect(att_rst, !(fired && k >= 4 && k < 23 + c), "att_rst", k);
-      frame_expect(run, fired && k >= 5 && k < 23 + c, "run", k);
-      frame_expect(stop, fired && k >= 5 + c && k < 23 + c, "stop", k);
-      frame_expect(strobe, fired && k >= 19 + c && k < 23 + c, "strobe", k);
-      if (fired) frame_expect(fine_sel == expect_trial[frame][1:0], 1'b1, $sformatf("fine_sel = %0d", fine_sel), k);
+      if (e < SETTLE_EDGES) begin
+        // SETTLE FRAME
+        in_trial = 1'b0;
+        for (int t = 0; t < TRIM_TRIALS; t++) begin
+          trial_stop = TRIM_FIRST_STOP + t * TRIM_SPACING;
+          if (k >= trial_stop && k < trial_stop + 3) begin
+            in_trial = 1'b1;
+            frame_expect(stop, 1'b1, $sformatf("stop in trim trial %0d", t), k);
+            frame_expect(strobe, k >= trial_stop + 1, $sformatf("strobe in trim trial %0d", t), k);
+            frame_expect(delay_trim == expect_trim_trial[t], 1'b1, $sformatf("delay_trim = %0d in trial %0d", delay_trim, t), k);
+          end
+        end
+        if (!in_trial) begin
+          frame_expect(stop, 1'b0, "stop between trim trials", k);
+          frame_expect(strobe, 1'b0, "strobe between trim trials", k);
+        end
+        frame_expect(dump, 1'b1, "dump in the settle frame", k);
+        frame_expect(att_rst, 1'b1, "att_rst in the settle frame", k);
+        frame_expect(run, 1'b0, "run in the settle frame", k);
+        frame_expect(range_err, 1'b0, "range_err in the settle frame", k);
+        if (k == FRAME_CLOCKS - 1)
+          check(frame_misses == 0 && delay_trim == expect_delay_trim,
+                $sformatf("settle frame: delay_trim %0d, expected %0d; %0d mismatches, first %s",
+                          delay_trim, expect_delay_trim, frame_misses, first_miss));
+      end else begin
+        // SEARCH FRAMES
+        e     = e - SETTLE_EDGES;
+        frame = e / FRAME_CLOCKS;
+        lvl   = 4 - frame / 8;
+        c     = charge_clocks(lvl, expect_trial[frame]);
+        fired = expect_fired[frame];
 
-      // range_err follows the codes stored at the end of each level
-      error_due = 1'b0;
-      for (int done = 4; done >= 0; done--)
-        if (e >= (4 - done) * 800 + 799 && out_of_range(expect_code[done])) error_due = 1'b1;
-      frame_expect(range_err, error_due, "range_err", k);
+        if (e < CAL_EDGES - SETTLE_EDGES - 1) begin
+          frame_expect(trim_sel == trim + 20, 1'b1, $sformatf("trim_sel = %0d", trim_sel), k);
+          frame_expect(sel15, lvl >= 1, "sel15", k);
+          frame_expect(sel20, lvl >= 2, "sel20", k);
+          frame_expect(sel25, lvl >= 3, "sel25", k);
+          frame_expect(sel30, lvl >= 4, "sel30", k);
+        end
+        frame_expect(delay_trim == expect_delay_trim, 1'b1, $sformatf("delay_trim = %0d", delay_trim), k);
+        frame_expect(dump, !(fired && k >= 4 && k < 23 + c), "dump", k);
+        frame_expect(att_rst, !(fired && k >= 4 && k < 23 + c), "att_rst", k);
+        frame_expect(run, fired && k >= 5 && k < 23 + c, "run", k);
+        frame_expect(stop, fired && k >= 5 + c && k < 23 + c, "stop", k);
+        frame_expect(strobe, fired && k >= 19 + c && k < 23 + c, "strobe", k);
+        if (fired) frame_expect(fine_sel == expect_trial[frame][1:0], 1'b1, $sformatf("fine_sel = %0d", fine_sel), k);
 
-      if (k == 99)
-        check(frame_misses == 0,
-              $sformatf("calibration frame %0d (level %0d, trial %0d, %s): %0d mismatches, first %s",
-                        frame, lvl, expect_trial[frame], fired ? "fired" : "bounded",
-                        frame_misses, first_miss));
+        // range_err follows the codes stored at the end of each level
+        error_due = 1'b0;
+        for (int done = 4; done >= 0; done--)
+          if (e >= (4 - done) * 8 * FRAME_CLOCKS + 8 * FRAME_CLOCKS - 1 && out_of_range(expect_code[done])) error_due = 1'b1;
+        frame_expect(range_err, error_due, "range_err", k);
+
+        if (k == FRAME_CLOCKS - 1)
+          check(frame_misses == 0,
+                $sformatf("calibration frame %0d (level %0d, trial %0d, %s): %0d mismatches, first %s",
+                          frame, lvl, expect_trial[frame], fired ? "fired" : "bounded",
+                          frame_misses, first_miss));
+      end
     end
   end
 
@@ -171,18 +229,20 @@
   localparam int DUMP    = 4;
   localparam int ATT_RST = 5;
   localparam int BUSY    = 6;
+  localparam int DELAY   = 7;
+  localparam int EVENTS  = 8;
 
-  logic [6:0] watched;
-  logic [6:0] watched_before = '0;
-  int         rise_at  [7];
-  int         fall_at  [7];
-  int         rises    [7];
-  int         falls    [7];
+  logic [EVENTS-1:0] watched;
+  logic [EVENTS-1:0] watched_before = '0;
+  int                rise_at  [EVENTS];
+  int                fall_at  [EVENTS];
+  int                rises    [EVENTS];
+  int                falls    [EVENTS];
 
-  assign watched = {busy, att_rst, dump, ref_en, strobe, stop, run};
+  assign watched = {delay_en, busy, att_rst, dump, ref_en, strobe, stop, run};
 
   task automatic clear_events;
-    for (int i = 0; i < 7; i++) begin
+    for (int i = 0; i < EVENTS; i++) begin
       rise_at[i] = -1;
       fall_at[i] = -1;
       rises[i]   = 0;
@@ -191,7 +251,7 @@
   endtask
 
   always @(negedge clk) begin
-    for (int i = 0; i < 7; i++) begin
+    for (int i = 0; i < EVENTS; i++) begin
       if (watched[i] && !watched_before[i]) begin
         rise_at[i] = edges - 1;
         rises[i]++;
@@ -207,7 +267,7 @@
   function automatic int event_count;
     int total;
     total = 0;
-    for (int i = 0; i < 7; i++) total += rises[i] + falls[i];
+    for (int i = 0; i < EVENTS; i++) total += rises[i] + falls[i];
     return total;
   endfunction
 
@@ -222,8 +282,9 @@
     repeat (3) @(negedge clk);
     check(dump && att_rst && !run && !stop && !strobe && !cal_done && !range_err, "outputs in reset");
     rst_n = 1'b1;
-    while (!cal_done && edges < 4200) @(negedge clk);
-    check(cal_done && edges == 4000, $sformatf("cal_done after 40 frames (found at edge %0d)", edges - 1));
+    while (!cal_done && edges < CAL_EDGES + 200) @(negedge clk);
+    check(cal_done && edges == CAL_EDGES,
+          $sformatf("cal_done after %0d frames (found at edge %0d)", SETTLE_FRAMES + SEARCH_FRAMES, edges - 1));
     @(negedge clk);
   endtask
 
@@ -238,11 +299,12 @@
   endfunction
 
   // OPERATING PULSE
+  // A request lasts the two clocks that the datasheet asks for, with level held as long.
   task automatic request(input int lvl);
     @(negedge clk);
     level  = lvl;
     tx_req = 1'b1;
-    @(negedge clk);
+    repeat (2) @(negedge clk);
     tx_req = 1'b0;
   endtask
 
@@ -267,13 +329,14 @@
     request_edge = edges;
     level  = lvl;
     tx_req = 1'b1;
-    @(negedge clk);
+    repeat (2) @(negedge clk);
     tx_req = 1'b0;
+    for (int clocks = 0; !busy && clocks < 5; clocks++) @(negedge clk);
     for (int clocks = 0; busy && clocks < 200; clocks++) @(negedge clk);
     repeat (3) @(negedge clk);
 
     code = pulser.code;
-    c    = expect_code[lvl] >> 2;
+    c    = charge_clocks(lvl, expect_code[lvl]);
     check(pulser.pulses == pulses_before + 1,
           $sformatf("%s: %0d strobes", name, pulser.pulses - pulses_before));
     check(pulser.pulse_level == lvl, $sformatf("%s: level select gives %0d", name, pulser.pulse_level));
@@ -301,6 +364,12 @@
           && rise_at[BUSY] <= rise_at[REF_EN] && fall_at[BUSY] >= end_edge,
           $sformatf("%s: busy covers the frame (rises %0d, falls %0d, request at %0d)", name,
                     rise_at[BUSY], fall_at[BUSY], request_edge));
+    check(rises[DELAY] == 1 && falls[DELAY] == 1 && rise_at[DELAY] == rise_at[BUSY] + 1
+          && rise_at[DELAY] == rise_at[RUN] - 31 && fall_at[DELAY] == end_edge,
+          $sformatf("%s: delay_en rises %0d clocks before run and falls %0d clocks after the strobe", name,
+                    rise_at[RUN] - rise_at[DELAY], fall_at[DELAY] - rise_at[STROBE]));
+    check(rise_at[BUSY] - request_edge >= 2 && rise_at[BUSY] - request_edge <= 3,
+          $sformatf("%s: busy rises %0d clocks after the request", name, rise_at[BUSY] - request_edge));
 
     // window and drift flag
     if (lower) begin

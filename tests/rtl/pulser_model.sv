@@ -15,9 +15,14 @@ module pulser_model (
   input  logic       strobe,
   input  logic [6:0] trim_sel,
   input  logic       dump,
+  input  logic       delay_en,
+  input  logic [3:0] delay_trim,
   output logic       dec,
-  output logic       valid
+  output logic       valid,
+  output logic       late
 );
+
+  import ampcal_pkg::*;
 
   // The held voltage is modelled in code units. A pulse is above when its code
   // exceeds the level's target moved by the tap offset from trim + 20 and by the drift.
@@ -26,6 +31,7 @@ module pulser_model (
   int invalid_level;    // a pulse of this level and code answers with valid low
   int invalid_code;
   bit late_answer;      // answer only between the second and third edge after the strobe
+  int line_trim;        // smallest delay trim whose line keeps up with the clock
 
   // LAST PULSE
   int pulses;
@@ -36,6 +42,7 @@ module pulser_model (
   bit above;
   bit answered;         // valid was given
   int faults;
+  int trim_trials;
 
   initial begin
     for (int i = 0; i < 5; i++) begin
@@ -45,6 +52,9 @@ module pulser_model (
     invalid_level = -1;
     invalid_code  = -1;
     late_answer   = 1'b0;
+    line_trim     = 9;
+    trim_trials   = 0;
+    late          = 1'b0;
     pulses        = 0;
     charge        = 0;
     faults        = 0;
@@ -74,19 +84,28 @@ module pulser_model (
 
   // PROTOCOL
   always @(posedge run) if (dump || att_rst) fault("run rose with dump or att_rst high");
-  always @(posedge stop) if (!run) fault("stop rose without run");
-  always @(posedge strobe) if (!stop || dump || att_rst) fault("strobe rose outside a held charge");
+  always @(posedge stop) if (!run && !(dump && att_rst)) fault("stop rose without run outside a trim trial");
+  always @(posedge strobe) if (!stop || (run && (dump || att_rst))) fault("strobe rose outside a held charge or trim trial");
+  always @(posedge stop) if (!delay_en) fault("stop rose with the delay line off");
   always @(fine_sel) if (run && !stop) fault("fine_sel moved during the charge");
   always @(sel15, sel20, sel25, sel30) if (run) fault("level select moved during a pulse");
   always @(trim_sel) if (trim_sel > 7'd99) fault($sformatf("trim_sel %0d outside 0..99", trim_sel));
 
+  // DELAY LINE FLOP
+  // A trim trial is a strobe with run low; late stays valid until the next trial.
+  always @(posedge strobe) if (!run) begin
+    trim_trials++;
+    if (!dump || !att_rst) fault("trim trial with dump or att_rst low");
+    #3 late = delay_trim < line_trim;
+  end
+
   // DECISION
-  always @(posedge strobe) begin : decide
+  always @(posedge strobe) if (run) begin : decide
     int this_pulse;
     this_pulse  = pulses;
     pulses++;
-    code        = 4 * charge + fine_sel;
     pulse_level = thermometer_level();
+    code        = 4 * (charge - (pulse_level == 4 ? WINDOW30_START : 0)) + fine_sel;
     tap         = trim_sel;
     if (pulse_level < 0) begin
       fault("level select is not a thermometer");

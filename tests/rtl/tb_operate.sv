@@ -36,7 +36,7 @@ module tb_operate;
         poke(1210, 0, 20);
         poke(2050, 6, 2);
         poke(3300, 3, 1);
-        while (edges < 3990) @(negedge clk);
+        while (edges < CAL_EDGES - 10) @(negedge clk);
         level  = 1;
         tx_req = 1'b1;
       end

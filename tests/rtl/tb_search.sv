@@ -7,7 +7,7 @@ module tb_search;
 
   task automatic set_targets;
     pulser.target[4] = 200;
-    pulser.target[3] = 220;  // above level 4, so the bound limits it to coarse 50
+    pulser.target[3] = 253;  // past the 30 V charge of coarse 50 plus 12, so the bound stops it at coarse 62
     pulser.target[2] = 150;
     pulser.target[1] = 97;
     pulser.target[0] = 41;
@@ -18,7 +18,7 @@ module tb_search;
     set_targets();
     trim = 6'd0;
     calibrate();
-    check(expect_code[4] == 200 && expect_code[3] == 203 && expect_code[2] == 150
+    check(expect_code[4] == 200 && expect_code[3] == 251 && expect_code[2] == 150
           && expect_code[1] == 97 && expect_code[0] == 41,
           $sformatf("reference codes %0d %0d %0d %0d %0d", expect_code[4], expect_code[3],
                     expect_code[2], expect_code[1], expect_code[0]));

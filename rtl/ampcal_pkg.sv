@@ -1,0 +1,15 @@
+// Frame counts and charge windows shared by the search logic, its testbenches and the circuit benches.
+`timescale 1ns/1ps
+package ampcal_pkg;
+
+  localparam int FRAME_CLOCKS   = 100;  // 2 us at 50 MHz
+  localparam int SETTLE_FRAMES  = 1;    // dump held and the delay line trimmed after reset
+  localparam int SEARCH_FRAMES  = 40;   // five levels of eight trials
+  localparam int WINDOW30_START = 12;   // clocks added to every 30 V charge
+
+  // SETTLE FRAME
+  localparam int TRIM_TRIALS     = 4;
+  localparam int TRIM_FIRST_STOP = 31;  // the delay line's bias has 620 ns to start
+  localparam int TRIM_SPACING    = 20;
+
+endpackage
