@@ -17,12 +17,14 @@ rref_high vref_high_src vref_high 100
 vdd_drv vdd_drv 0 {vdd}
 
 * ENABLE AND CODE
-* ref_en rises at 200 ns, the code is 52 until 3.2 us, 0 until 5.2 us, then 99
+* ref_en rises at 200 ns, the code is 52 until 3.2 us, 0 until 5.2 us, 99 until 7.2 us,
+* 3 until 8.7 us, then 91. Taps 3 and 91 are the ends of the selectable range. Codes 0 and 99
+* select no tap, and their steps only move the mux before the tap 3 read.
 ven en_src 0 pwl(0 0 200n 0 200.2n {vdd})
-vsel6 sel6_src 0 pwl(0 0 5.2u 0 5.2002u {vdd})
-vsel5 sel5_src 0 pwl(0 {vdd} 3.2u {vdd} 3.2002u 0 5.2u 0 5.2002u {vdd})
-vsel4 sel4_src 0 pwl(0 {vdd} 3.2u {vdd} 3.2002u 0)
-vsel3 sel3_src 0 0
+vsel6 sel6_src 0 pwl(0 0 5.2u 0 5.2002u {vdd} 7.2u {vdd} 7.2002u 0 8.7u 0 8.7002u {vdd})
+vsel5 sel5_src 0 pwl(0 {vdd} 3.2u {vdd} 3.2002u 0 5.2u 0 5.2002u {vdd} 7.2u {vdd} 7.2002u 0)
+vsel4 sel4_src 0 pwl(0 {vdd} 3.2u {vdd} 3.2002u 0 8.7u 0 8.7002u {vdd})
+vsel3 sel3_src 0 pwl(0 0 8.7u 0 8.7002u {vdd})
 vsel2 sel2_src 0 pwl(0 {vdd} 3.2u {vdd} 3.2002u 0)
 vsel1 sel1_src 0 pwl(0 0 5.2u 0 5.2002u {vdd})
 vsel0 sel0_src 0 pwl(0 0 5.2u 0 5.2002u {vdd})
@@ -49,7 +51,7 @@ xcmp_high vth_high 0 cap_cmim w=7.07u l=7.07u
 .control
 set num_threads=1
 save v(vth_low) v(vth_high) v(ref_en) vref_low#branch vdd_low#branch
-tran 0.5n 7.2u 0 2n
+tran 0.5n 10.2u 0 2n
 
 * MEASUREMENTS
 * A failed meas keeps its old value, so every result starts at a sentinel.
@@ -61,8 +63,8 @@ let i_dd_off = bad
 let i_ref_on = bad
 let v52_low = bad
 let v52_high = bad
-let v0 = bad
-let v99 = bad
+let v3 = bad
+let v91 = bad
 let drift_low = bad
 let drift_high = bad
 let t_in_low = bad
@@ -76,8 +78,8 @@ meas tran i_dd_off avg vdd_low#branch from=100n to=190n
 meas tran i_ref_on avg vref_low#branch from=3.1u to=3.19u
 meas tran v52_low avg v(vth_low) from=3.15u to=3.19u
 meas tran v52_high avg v(vth_high) from=3.15u to=3.19u
-meas tran v0 avg v(vth_low) from=5.15u to=5.19u
-meas tran v99 avg v(vth_low) from=7.15u to=7.19u
+meas tran v3 avg v(vth_low) from=8.65u to=8.69u
+meas tran v91 avg v(vth_low) from=10.15u to=10.19u
 
 * Settling ends at the last entry into the 0.3 mV band. The error is raised by 1 V
 * after 3.15 us so that the later code steps add no crossing.
@@ -95,15 +97,15 @@ if v52_low > bad
 else
   echo "vth_k52_v failed"
 end
-if v0 > bad
-  echo "vth_k0_v = $&v0"
+if v3 > bad
+  echo "vth_k3_v = $&v3"
 else
-  echo "vth_k0_v failed"
+  echo "vth_k3_v failed"
 end
-if v99 > bad
-  echo "vth_k99_v = $&v99"
+if v91 > bad
+  echo "vth_k91_v = $&v91"
 else
-  echo "vth_k99_v failed"
+  echo "vth_k91_v failed"
 end
 if i_ref_on > bad
   let i_on_ua = -i_ref_on*1e6
