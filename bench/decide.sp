@@ -31,7 +31,7 @@ Xvalidload validbuf valid vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-echo "decide: figures from the schematic netlist (no extracted layout yet)"
+echo "decide: figures from the comparator netlist that the run supplies (extracted when drawn)"
 
 * ZERO DIFFERENCE AT REST
 * Gate leakage through the 1 Gohm bias resistor shifts inp, so the bias source takes it out.

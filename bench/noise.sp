@@ -43,7 +43,7 @@ Hp idiff idm Vholdp -1
 
 .control
 set num_threads=1
-echo "noise: figures from the schematic netlist (no extracted layout yet)"
+echo "noise: an estimate from .noise, on the comparator netlist that the run supplies (extracted when drawn)"
 echo "noise: noise_uv is an estimate from .noise at the start of integration, not a transient noise analysis"
 
 * INPUT-REFERRED DENSITY

@@ -2,6 +2,7 @@ Comparator input-referred offset, one mismatch sample
 .include ../cells/comparator.spice
 
 .param vdd=1.2
+.param vcm=0.8
 .param period=40n
 .option method=gear reltol=1e-4
 
@@ -11,7 +12,7 @@ Rsupply vsupply vdd 1
 
 * INPUT NETWORKS
 * The ramp reaches inp through the 2 pF top capacitor, so 1.5 V at ramp moves inp by 40 mV.
-Vcm cm 0 0.8
+Vcm cm 0 {vcm}
 Vramp ramp 0 pwl(0 0 200n -0.75 {200n+400*period} 0.75)
 Ctop ramp inp 2p
 Cbank inp 0 73p
@@ -34,7 +35,7 @@ set num_threads=1
 save v(inp) v(inn) v(dec)
 let tstop = 300n + 400*period
 tran 0.1n $&tstop 0 0.2n
-echo "offset: figures from the schematic netlist (no extracted layout yet)"
+echo "offset: figures from the comparator netlist that the run supplies (extracted when drawn)"
 
 * FIRST STROBE THAT RETURNS ONE
 let tflip = -1

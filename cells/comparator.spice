@@ -2,15 +2,17 @@
 
 * PREAMPLIFIER
 Xtail tail strobe vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum width and long, about 15 uA
-Xinp  dim inp tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, long so the tail node sits low at a 0.99 V input
-Xinn  dip inn tail vss sg13_lv_nmos w=6u l=2.67u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 16 um2 for offset, long so the tail node sits low at a 0.99 V input
+* The pair is a common-centroid quad, each side drawn as two halves in parallel (ABBA).
+Xinpa dim inp tail vss sg13_lv_nmos w=3u l=2.67u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ 16 um2 in the two halves for offset, long so the tail node sits low at a 0.99 V input
+Xinpb dim inp tail vss sg13_lv_nmos w=3u l=2.67u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ 16 um2 in the two halves for offset, long so the tail node sits low at a 0.99 V input
+Xinna dip inn tail vss sg13_lv_nmos w=3u l=2.67u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ 16 um2 in the two halves for offset, long so the tail node sits low at a 0.99 V input
+Xinnb dip inn tail vss sg13_lv_nmos w=3u l=2.67u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ 16 um2 in the two halves for offset, long so the tail node sits low at a 0.99 V input
+Xdummyl vss vss vss vss sg13_lv_nmos w=3u l=2.67u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ same size as the halves, shorted at each end of the quad
+Xdummyr vss vss vss vss sg13_lv_nmos w=3u l=2.67u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ same size as the halves, shorted at each end of the quad
 Xprem dim strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
 Xprep dip strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ recharges DI well inside the reset
 Xcapm dim vss cap_cmim w=4.5u l=4.5u     $ 30 fF with the latch gates sets the integration time and the noise
 Xcapp dip vss cap_cmim w=4.5u l=4.5u     $ 30 fF with the latch gates sets the integration time and the noise
-Cwiretail tail vss 2f     $ wire estimate
-Cwiredim dim vss 3f       $ wire estimate
-Cwiredip dip vss 3f       $ wire estimate
 
 * KICKBACK COMPENSATION
 * The input pair draws charge from both inputs while the tail and DI nodes fall, and vth on its
@@ -27,10 +29,6 @@ Xlatnp outp outn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=
 Xlatnn outn outp vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ beyond minimum length for matching
 Xrstp outp dim vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ weak, so the latch fires early
 Xrstn outn dip vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ weak, so the latch fires early
-Cwiresupp supp vss 1f     $ wire estimate
-Cwiresupn supn vss 1f     $ wire estimate
-Cwireoutp outp vss 2f     $ wire estimate
-Cwireoutn outn vss 2f     $ wire estimate
 
 * SR LATCH AND VALID
 Xbufp setb outp vdd vss sg13g2_inv_1     $ smallest cells, equal loads on both latch outputs
@@ -38,6 +36,4 @@ Xbufn rstb outn vdd vss sg13g2_inv_1     $ smallest cells, equal loads on both l
 Xsetp dec setb decb vdd vss sg13g2_nand2_1     $ smallest cells, each output drives one buffer
 Xsetn decb rstb dec vdd vss sg13g2_nand2_1     $ smallest cells, each output drives one buffer
 Xvalid valid setb rstb vdd vss sg13g2_xor2_1     $ smallest cells, each output drives one buffer
-Cwiresetb setb vss 1f     $ wire estimate
-Cwirerstb rstb vss 1f     $ wire estimate
 .ends comparator

@@ -33,7 +33,9 @@ def bench_main(name, main):
     except (SimulationError, measure.MeasureError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)
-    print("figures from the schematic netlists of every block (transistors); no extracted layout yet")
+    drawn = "the comparator and the bank extracted, the other blocks schematic" if "SIGNOFF_NETLIST" in os.environ else \
+        "every block schematic (hand run)"
+    print(f"figures from transistors: {drawn}")
 
 
 class Setting:
