@@ -33,9 +33,15 @@ def bench_main(name, main):
     except (SimulationError, measure.MeasureError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)
-    drawn = "the comparator and the bank extracted, the other blocks schematic" if "SIGNOFF_NETLIST" in os.environ else \
-        "every block schematic (hand run)"
-    print(f"figures from transistors: {drawn}")
+    print(f"figures from transistors: {netlist_origin()}")
+
+
+def netlist_origin():
+    """Which blocks the run simulated from an extraction, as the sign-off tool's netlist marks them."""
+    if "SIGNOFF_NETLIST" not in os.environ:
+        return "every block from its schematic (hand run)"
+    marks = re.findall(r"(?m)^\* (\w+), extracted by Magic$", Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    return f"{', '.join(marks)} extracted, the other blocks schematic" if marks else "every block from its schematic"
 
 
 class Setting:
