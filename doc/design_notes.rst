@@ -119,24 +119,119 @@ bench keeps 0.2 ns. Its strobes come every 40 ns, so only the spread of its samp
 Fine taps at the corners
 ------------------------
 
-``signoff sim signoff/ampcal.toml delay_taps`` (all corners, 0 and 70 C) shows the plain inverter line
-spread wider than the 7 ns step of the error budget. At slow_cold tap 3 lies 2.7 ns (0 C) and 6.3 ns
-(70 C) beyond the next coarse code, so the code-to-time map is not monotonic there, and at fast_hot the
-gap from tap 3 to the next coarse code is 9.6 ns. The typical corner gives steps of 4.8 to 5.9 ns. The
-``calibrate`` hand runs still met the 30 V row at all three corners, and the stretch row ``fine_step``
-prints the figure in every sign-off run. Stages whose current follows the reference string are the
-planned fix, with the corners work.
+``signoff sim signoff/ampcal.toml delay_taps`` (all corners, 0 and 70 C) showed the plain inverter line
+of the first cut spread wider than the 7 ns step of the error budget. At slow_cold tap 3 lay 2.7 ns
+(0 C) and 6.3 ns (70 C) beyond the next coarse code, so the code-to-time map was not monotonic there,
+and at fast_hot the gap from tap 3 to the next coarse code was 9.6 ns.
+
+- Cause: an inverter's delay follows its drive, which moves with process, supply and temperature.
+  Stages that track R·C alone would still spread 1.83:1 at the crossed corners (design review R11).
+- Fix: the line is now current-starved stages whose sink and source currents come from
+  (vdd - Vgs)/R branches on rppd, so the step follows R·C, with a 4-bit trim of the resistors that
+  the settle frame finds against the clock (next note). The largest step is 5.09 to 5.39 ns at every
+  locked corner at 0, 27 and 70 C and at nine crossed corners, and the own row ``fine_step`` now gates.
+
+Delay line tied to the clock
+----------------------------
+
+The search compares four steps with one clock period: ``clk`` (the logic's strobe, one clock after
+``stop``) passes a copy of the first cell, and a kit flop samples tap 4 with it. The trim ends on the
+largest code whose line is still slower than the clock, so every step lands between 5.0 ns and one trim
+step more. Figures are from the block benches ``delay_taps`` and ``delay_wake`` run by ``signoff sim``
+on the schematic.
+
+- Stages too slow at code 8. The first open-loop run gave 23.9 ns for four steps at code 8 with 26 fF
+  of cmim a stage, so the search would have ended near code 11. The gate and junction capacitance on
+  each stage node is about 15 fF, more than estimated. The cmim is now 20 fF.
+- Trim range too short at the slow corners. With 13 fixed units, open-loop runs crossed 20 ns at code
+  13.8 at slow_cold. The delay is not linear in R, because Vgs grows with the current and the switches
+  add about 1 kohm, so codes 8 to 15 gave only 1.38:1. With ten fixed units of 7.8 kohm the search
+  ends on codes 5 to 12 over every corner.
+- Keepers and power-down leakage. With the node between switch and sink floating while disabled, the
+  off current at fast_hot and 70 C was 87 nA. Keepers across the long current devices raised it to
+  199 nA, because on these models the long devices leak more than the minimum-length switches. The
+  keepers now sit across the switches, for 113 nA at fast_hot and 70 C and 4.9 nA at tt.
+- Vectors lost between analyses. The first ``delay_taps`` run stopped with ``RHS "index + 1"
+  invalid``, because vectors made after a ``tran`` belong to that run's plot. Every loop vector is now
+  made before the first analysis.
+
+The trim trial never ended
+--------------------------
+
+The first Icarus run of the settle frame (``pytest tests/test_rtl.py``) held ``stop`` high from the
+first trim trial to the end of the frame, and the trim ended on 15 for a line that needed 8.
+
+- Cause: ``stop`` and the strobe were to fall one clock after the sample of ``late``, at a clock
+  count computed from the trial index, but the sample had already moved the index to the next trial.
+- Fix: ``stop`` and the strobe fall at the sample clock itself. ``tests/rtl/tb_delay_trim.sv`` now
+  checks the trials, the result at both ends of the range and a reset inside the settle frame.
+
+Whole-circuit rate after the new delay line
+-------------------------------------------
+
+A 1.5 us trim run of the whole circuit at tt took 45 s with the new delay line and 30 s with the first
+cut's (the same deck, run side by side by hand). It needed 2336 time points against 1727, and 5.0 ms
+of device evaluation an iteration against 3.8 ms: the starved ramps of eleven stages and the kit flop
+cost steps, and the line adds about 110 devices.
+
+- Fix: the reference string, which held 683 of the circuit's devices, was cut to 448 (next note). The
+  same deck then ran 21 to 25% faster, with 18 to 21% less load time an iteration.
+
+Reference string cut to the selectable taps
+-------------------------------------------
+
+The logic can select only taps 3 to 91, so the string keeps only those taps, and the leaf level of the
+mux is a decoded 4:1 behind four NOR gates. Every tap voltage of ``ref_taps`` stayed within 37 uV at
+tt, slow_cold and fast_hot, and settling from either rail got shorter.
+
+- Merging by length alone failed. A single resistor for the 151 untapped units, fitted at tt, drifts
+  from the units by about 7% in its head and body terms at the corners (about 1 mV at tap 52 at
+  slow_cold, estimated from the resistance split). The untapped ends are now 38 and 3 narrow resistors
+  of about a unit's length, whose head and body keep the units' proportion.
+- The off current at fast_hot rose from 124.6 to 164.7 nA in the first cut. Wiring the highest
+  level-5 node straight through let the string leak onto a discharged vth through the open ``hi``
+  gate, and the decoder's gates leaked from vdd. One level-5 gate was kept, the decoder uses NOR
+  gates, and the static select inverters have narrow PMOS devices: 122.4 nA.
+- One point off the block bench got slower: code 64 settling from 0 V at fast_hot takes 181.6 ns
+  against 107.6 ns, because the old tree overshot into the band. Code 91 and every settling from 1 V
+  that was checked got shorter.
+- PMOS-only switches for the upper taps were tried and dropped. They settled about 23 ns slower at
+  code 64 for little further gain.
+
+Extracted load on att
+---------------------
+
+The extraction of the drawn bank puts about 0.47 pF on att: 237 fF to vss and about 57 fF to each
+bottom-plate net, against the 40 fF estimate of the schematic. Most of it is the fringe of the top
+plates and their coupling to the dummy ring. It moves the trim that ``bank_ratio`` needs at tt from
+-0.03% (schematic without estimates) to -0.65%, well inside the pins' range, so the base group stays
+at 45 units.
 
 Reset during a charge
 ---------------------
 
-``make reset-run`` (``scripts/reset_run.py``, tt, hand header) takes the failing case of the plan's
-review: 4.2 V battery, inductor and C0 at -20%, and a 50 ns reset at 700 ns, inside the first 30 V
-charge. ``dump`` rose 0.50 ns after the reset, att stayed above -0.094 V (the review's case reached
--0.95 V), and the restarted search judged code 128 above (41.3 V), then 64 and 96 below.
+``make reset-run`` (``scripts/reset_run.py``, tt, hand header, every block from its schematic) takes
+the failing case of the plan's review: 4.2 V battery, inductor and C0 at -20%, and a 50 ns reset inside
+the first 30 V charge.
 
-The transducer still held 2.46 V when the restarted frame released ``dump``, because a 50 ns reset
-leaves the motional branch ringing and the first frame after it dumps for only four clocks. The first
-restarted frame therefore starts from that residue. This is not fixed yet and stands in
-``signoff/pending`` (``reset_restart_residual``). Holding ``dump`` for one whole frame after a reset is
-the obvious cure.
+- First cut: with the reset at 700 ns, ``dump`` rose 0.50 ns after the reset and att stayed above
+  -0.094 V, but the transducer still held 2.46 V when the restarted frame released ``dump``. A 50 ns
+  reset leaves the motional branch ringing, and the first frame after it dumped for only four clocks.
+- Fix: the settle frame (design review R12) keeps ``dump`` and ``att_rst`` asserted for a whole frame
+  after every reset. With the reset at 2.9 us, inside the first 30 V charge after the settle frame,
+  ``dump`` rose 0.50 ns after the reset, att stayed above -0.084 V, and the transducer held 0.0000 V
+  when the restarted search's first frame released ``dump``. That frame judged code 128 above
+  (39.86 V), then 64 below and 96 above.
+
+Wake-up bench stopped at fast_hot
+---------------------------------
+
+``signoff sim signoff/ampcal.toml wakeup current --corner tt,slow_cold,fast_hot`` stopped the
+``wakeup`` run from 1.0 V at fast_hot with "Timestep too small" at 12.49 us, in the body diode of the
+bench pulser, during the second pulse's transfer.
+
+- Cause: the benches fired the stored code 180 that stood for a typical 30 V code before the 30 V
+  window moved. With the window it charges for 57 clocks instead of 45 and drives the bench core far
+  past 30 V. We did not isolate why the solver stopped there.
+- Fix: ``wakeup`` and ``current`` fire code 131, the typical 30 V code of the ``calibrate`` hand run at
+  tt. The rerun gave 907 ns at fast_hot (``signoff sim ... wakeup --corner fast_hot``).

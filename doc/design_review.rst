@@ -44,10 +44,10 @@ Where that test belongs to later work it is named as such, and the item stands i
    * - R4
      - A part trimmed to 61 needs tap 69 for the +8 window, and a 64-tap select wraps to tap 5.
      - medium
-     - The string has 100 taps (0.592 to 0.988 V) behind a 7-bit select, and the pins select tap
-       ``trim + 20``, so no sum wraps.
+     - The taps run from 0.592 to 0.988 V (k = 0 to 99) behind a 7-bit select, and the pins select tap
+       ``trim + 20``, so no sum wraps. Only taps 3 to 91, which the logic can reach, are built.
      - ``tests/rtl/tb_trim.sv`` with trims 0, 7, 56 and 63 on both windows. The block run
-       ``bench/ref_taps.sp`` measures taps 0, 52 and 99.
+       ``bench/ref_taps.sp`` measures taps 3, 52 and 91, the ends and the middle of that range.
    * - R5
      - After a long power-down the hold capacitor sits at a rail, and with a 173 ns time constant vth is
        still 2.5 mV off at 1 us at the slow corner.
@@ -90,5 +90,71 @@ Where that test belongs to later work it is named as such, and the item stands i
      - medium
      - The tap spread is measured at every corner and both temperature ends. Stages whose current is
        set from the reference string are the fallback if the model's levels row needs them.
-     - A delay-line block run at every corner and at 0 and 70 C, and the model's levels row. Both are
-       later work (pending ``delay_taps`` and ``ampcal:spec:levels_error``).
+     - ``delay_taps`` at every corner and at 0 and 70 C (own row ``fine_step``), after the trim of R11.
+       The model's levels row is later work (pending ``ampcal:spec:levels_error``).
+
+The corners and drawn-core step was reviewed the same way before it was built, by reading the landed
+circuit and the plan for the step. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Starved stages whose step follows R·C·VDD still spread 1.83:1 over the crossed corners (ss, 1.08 V,
+       0 C with bcs passives against ff, 1.32 V, 70 C with wcs passives), against a window of 1.54:1 for
+       monotonic steps of at most 7 ns. At the fast crossing tap 3 lands past the next coarse code.
+     - high
+     - The delay line has a 4-bit bias trim. The settle frame after reset finds it by sampling tap 4 with
+       a kit flop clocked one clock period after ``stop``, and the trim is then held like the codes.
+     - ``delay_taps`` runs the same trim search and prints the steps at the found trim, at every corner
+       and at 0 and 70 C (own row ``fine_step``, gating). ``make crossed`` runs it at the crossed corners
+       (crossed-corners note). ``tests/rtl/tb_delay_trim.sv`` checks the search at both ends of its range.
+   * - R12
+     - A dump hold inside the first search frame keeps bit 7 of the 30 V search on a shorted transducer.
+       Skipping the first frame caps the code at 127, and a 41st frame moves ``cal_done``.
+     - high
+     - A settle frame of 100 clocks after reset keeps ``dump`` and ``att_rst`` asserted and hosts the
+       delay trim search. One package of frame counts serves the logic, its testbenches and the benches.
+     - ``make reset-run`` (residual on the transducer when the first search frame releases ``dump``).
+       ``tests/rtl/tb_delay_trim.sv`` resets inside the settle frame, ``tests/rtl/tb_reset.sv`` inside a
+       charge, and every testbench checks ``cal_done`` after 41 frames.
+   * - R13
+     - No existing signal could enable the delay line's bias in time: ``ref_en`` rises inside the charge
+       for long codes, and ``run`` leaves 80 ns before ``stop`` at coarse code 4.
+     - medium
+     - ``delay_en`` is high through the calibration and from clock 0 of each operating frame, 620 ns
+       before ``run``. While it is low the bias draws no current and the stages rest at fixed levels.
+     - ``delay_wake`` starts the bias cold and reads the taps 620 ns later at every corner. ``current``
+       runs an operating frame with the bias. ``tests/rtl/harness.svh`` checks the enable's edges in
+       every operating frame.
+   * - R14
+     - ``startup`` alone took 29 minutes, and the settle frame, the bias and the drawn core's
+       configuration would have added more, for 45 to 50 minutes of CI.
+     - medium
+     - The lock lists ``startup``'s rows first, the two configurations run side by side, the production
+       trim run skips the settle frame, and the drift pulses of ``startup`` are 5 us apart.
+     - CI wall time recorded in the README, and ``ci_time`` in ``signoff/pending`` while it exceeds the
+       aim.
+   * - R15
+     - With a two-flop synchroniser ``level`` was read two or three clocks after the request, so a host
+       that changed it one clock after a one-clock request got the new level.
+     - low
+     - ``tx_req`` passes two flops, ``level`` is held from the edge that first samples the request, and a
+       request must last two clocks (datasheet condition).
+     - ``tests/rtl/tb_request.sv`` raises ``tx_req`` at 40 phases of the clock and moves ``level`` as soon
+       as the request ends.
+   * - R16
+     - At 3.0 V with L and C0 at +20% the 30 V level needs about 1360 ns of charge, while code 255 gives
+       about 1275 ns, so the search ends on 255 with ``range_err`` and the level holds about 28.7 V.
+     - high
+     - The 30 V charge starts 12 clocks later than its coarse code says (window 240 to 1515 ns), and the
+       coarse bound compares charge times rather than codes.
+     - ``make weak-30v`` runs the 30 V search on transistors in that case (result in the design notes).
+       ``tests/rtl/tb_search.sv`` checks the bound against the 30 V charge time. The model's levels row
+       is later work (pending ``model``).

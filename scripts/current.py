@@ -1,6 +1,6 @@
 import simulate
 
-CODE = 180
+CODE = 131  # the typical 30 V code
 PERIOD_S = 100e-6
 REQUEST_S = 300e-9
 FRAME = (250e-9, 3.0e-6)    # holds the whole frame: ref_en, charge, strobe, dump

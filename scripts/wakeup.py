@@ -1,7 +1,7 @@
 import measure
 import simulate
 
-CODE = 180        # about the typical 30 V code: ref_en then rises during the charge
+CODE = 131        # the typical 30 V code: ref_en then rises during the charge
 TRIM = 32
 LEVEL = 4
 REQUESTS = (300e-9, 10.3e-6)
