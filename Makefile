@@ -1,13 +1,15 @@
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 
 RTL := rtl/ampcal_ctrl.sv
-COSIM := bench/cosim_top.sv bench/cal30_frames.sv bench/ctrl_preset.sv $(RTL)
+COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv bench/cal30_frames.sv bench/ctrl_preset.sv bench/ctrl_skip_settle.sv $(RTL)
 
-.PHONY: all setup rtl calibration plots test unit signoff reset-run clean
+.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners clean
 
 all: setup rtl calibration plots
 
@@ -15,6 +17,17 @@ setup:
 	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
 
 rtl: build/rtl/cosim_top.vvp
+
+# Drawn core: each Magic script writes build/layout/CELL.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/comparator.gds build/layout/atten_bank.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	test -s $@
 
 build/rtl/cosim_top.vvp: $(COSIM)
 	mkdir -p build/rtl
@@ -33,13 +46,38 @@ reset-run:
 	mkdir -p build/run
 	$(PYTHON) scripts/reset_run.py | tee build/run/reset_run.txt
 
+# 30 V search at 3.0 V with L and C0 at +20% on transistors, outside CI
+weak-30v: rtl
+	mkdir -p build/run
+	$(PYTHON) scripts/weak_30v.py | tee build/run/weak_30v.txt
+
+# Each block's shortest bench at the crossed corners, outside CI
+CROSSED := ff_hot_low,ss_hot,ff_cold,sf_low,sf_high,fs_low,fs_high,ss_fast_passives,ff_slow_passives
+
+crossed: layout
+	mkdir -p build/run
+	signoff sim bench/crossed.toml delay_taps decide ref_taps bank_ratio --corner $(CROSSED) -j $(JOBS) \
+	  --out build/crossed | tee build/run/crossed.txt
+
+# Offset sigma at the extreme corners, and at the highest threshold the trim can select (tap 91)
+offset-corners: layout
+	mkdir -p build/run
+	signoff sim signoff/ampcal.toml offset --corner slow_cold,fast_hot --samples 30 -j $(JOBS) \
+	  --out build/offset_corners | tee build/run/offset_corners.txt
+	signoff sim signoff/ampcal.toml offset --corner slow_cold --samples 30 --at vcm=0.956 -j $(JOBS) \
+	  --out build/offset_tap91 | tee build/run/offset_tap91.txt
+
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-signoff: rtl
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+# The drawn core's configuration is short, so it runs beside the whole circuit's on two workers.
+signoff: rtl layout
+	mkdir -p build
+	signoff run signoff/ampcal_core.toml -j 2 >build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/ampcal.toml -j $(JOBS); whole=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "signoff/ampcal_core.toml:"; cat build/signoff_core.log; \
+	test $$whole -eq 0 && test $$drawn -eq 0
 
 test: setup unit signoff
 	@echo "signoff/pending:"

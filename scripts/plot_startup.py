@@ -9,10 +9,19 @@ import numpy as np  # noqa: E402
 import measure  # noqa: E402
 
 
+RESET_RELEASE_S = 100e-9
+
+
 def main(traces, picture):
+    constants = measure.package_constants()
+    frame_s = constants["FRAME_CLOCKS"] * measure.CLOCK_PERIOD
+    search_start = RESET_RELEASE_S + constants["SETTLE_FRAMES"] * frame_s
     data = np.load(traces)
     time, tx, strobe = data["time"], data["tx"], data["strobe"]
+
+    # The strobes of the settle frame are the delay line's trim trials.
     strobes = measure.crossings(time, strobe, strobe.max() / 2)
+    strobes = strobes[strobes > search_start]
     held = np.interp(strobes, time, tx)
 
     figure, (search, frame) = plt.subplots(1, 2, figsize=(10, 3.6), gridspec_kw={"width_ratios": [3, 2]})
@@ -23,9 +32,10 @@ def main(traces, picture):
     search.set_ylabel("held transducer voltage at strobe (V)")
     search.set_title("power-up search and operating pulses, tt, transistors")
 
-    first = (time > 14.0e-6) & (time < 16.2e-6)
-    frame.plot((time[first] - 14.0e-6) * 1e9, tx[first], label="transducer")
-    frame.plot((time[first] - 14.0e-6) * 1e9, data["att"][first] * 30 / 0.8, label="att x 37.5")
+    eighth = search_start + 7 * frame_s
+    shown = (time > eighth) & (time < eighth + frame_s)
+    frame.plot((time[shown] - eighth) * 1e9, tx[shown], label="transducer")
+    frame.plot((time[shown] - eighth) * 1e9, data["att"][shown] * 30 / 0.8, label="att x 37.5")
     frame.set_xlabel("time in the eighth 30 V frame (ns)")
     frame.set_ylabel("V")
     frame.legend(fontsize=8)
