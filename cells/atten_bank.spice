@@ -1,7 +1,9 @@
 .subckt atten_bank att sel15 sel20 sel25 sel30 att_rst vdd vss
 
 * BASE GROUP
-* 45 units rather than 46: pad, comparator input and switch junctions make up the missing half unit.
+* 41 units. An unselected group's bottom plate floats, and its wiring (0.4 to 0.6 pF to ground in the
+* extraction) still loads att through the group, most at 10 V with four groups off. Four units move
+* from the base to the upper groups, sized on the extracted capacitances of the drawn bank.
 * Every unit is its own instance, so each draws its own mismatch.
 xbase01 att vss cap_cmim w=18.2u l=18.2u
 xbase02 att vss cap_cmim w=18.2u l=18.2u
@@ -44,13 +46,10 @@ xbase38 att vss cap_cmim w=18.2u l=18.2u
 xbase39 att vss cap_cmim w=18.2u l=18.2u
 xbase40 att vss cap_cmim w=18.2u l=18.2u
 xbase41 att vss cap_cmim w=18.2u l=18.2u
-xbase42 att vss cap_cmim w=18.2u l=18.2u
-xbase43 att vss cap_cmim w=18.2u l=18.2u
-xbase44 att vss cap_cmim w=18.2u l=18.2u
-xbase45 att vss cap_cmim w=18.2u l=18.2u
 
 * LEVEL GROUPS
-* 25 units each, 12.5 pF, so that each level adds Ctop*5V/0.8V. The bottom plate sits on the switch side.
+* 25, 26, 26 and 27 units, so that each level adds Ctop*5V/0.8V less the load of the groups still off.
+* The bottom plate sits on the switch side.
 xg15_01 att bot15 cap_cmim w=18.2u l=18.2u
 xg15_02 att bot15 cap_cmim w=18.2u l=18.2u
 xg15_03 att bot15 cap_cmim w=18.2u l=18.2u
@@ -102,6 +101,7 @@ xg20_22 att bot20 cap_cmim w=18.2u l=18.2u
 xg20_23 att bot20 cap_cmim w=18.2u l=18.2u
 xg20_24 att bot20 cap_cmim w=18.2u l=18.2u
 xg20_25 att bot20 cap_cmim w=18.2u l=18.2u
+xg20_26 att bot20 cap_cmim w=18.2u l=18.2u
 
 xg25_01 att bot25 cap_cmim w=18.2u l=18.2u
 xg25_02 att bot25 cap_cmim w=18.2u l=18.2u
@@ -128,6 +128,7 @@ xg25_22 att bot25 cap_cmim w=18.2u l=18.2u
 xg25_23 att bot25 cap_cmim w=18.2u l=18.2u
 xg25_24 att bot25 cap_cmim w=18.2u l=18.2u
 xg25_25 att bot25 cap_cmim w=18.2u l=18.2u
+xg25_26 att bot25 cap_cmim w=18.2u l=18.2u
 
 xg30_01 att bot30 cap_cmim w=18.2u l=18.2u
 xg30_02 att bot30 cap_cmim w=18.2u l=18.2u
@@ -154,6 +155,8 @@ xg30_22 att bot30 cap_cmim w=18.2u l=18.2u
 xg30_23 att bot30 cap_cmim w=18.2u l=18.2u
 xg30_24 att bot30 cap_cmim w=18.2u l=18.2u
 xg30_25 att bot30 cap_cmim w=18.2u l=18.2u
+xg30_26 att bot30 cap_cmim w=18.2u l=18.2u
+xg30_27 att bot30 cap_cmim w=18.2u l=18.2u
 
 * DUMMY UNITS
 * 54 in the ring around the array and 5 spare places inside it, each with both plates on vss.

@@ -33,16 +33,16 @@ set pitch 20.0
 # Interior of the array, top row first: B is the base group, 1 to 4 the 15, 20, 25 and 30 V
 # groups, D a spare dummy. Each group is point-symmetric about the centre but for one unit.
 set plan {
-    B1B4321DBB4321B
+    D1B4321DDB4321B
     234B123B4B123B4
     2B1B4321BB4321B
     334B1B234B12B34
     1B4321B4B321B42
-    D4B123B4B1234BD
-    D3B21B432B1B43D
+    24B123B4B1234BD
+    43B21B432B1B433
     B1234BB1234B1B2
     4B321B4B321B432
-    B1234BBB1234B1B
+    B1234BB41234B1D
 }
 set columns 17
 set rows 12
