@@ -235,3 +235,52 @@ bench pulser, during the second pulse's transfer.
   past 30 V. We did not isolate why the solver stopped there.
 - Fix: ``wakeup`` and ``current`` fire code 131, the typical 30 V code of the ``calibrate`` hand run at
   tt. The rerun gave 907 ns at fast_hot (``signoff sim ... wakeup --corner fast_hot``).
+
+Drawing the comparator
+----------------------
+
+``layout/comparator.tcl`` draws every device from the kit's generators and places the kit's standard
+cells, with wires at explicit coordinates. Its checks come from ``signoff run`` on a private copy of
+the core configuration.
+
+- LVS found three gate nets open (supply, reset and precharge devices). A device drawn with one gate
+  contact is re-centred by the generator, which moves that contact by 0.095 um, and the vias had been
+  placed for the two-contact geometry. The vias now sit on the moved contacts. The bank's switches
+  needed the same allowance.
+- DRC found M2.d, M3.d and M4.d (minimum area) on 0.36 um pads inside via stacks, M1.b where the
+  precharge device's strap and a DI via came within 0.17 um of a gate contact, and M2.b notches between
+  pads and lines. The pads inside stacks are 0.4 um, the vias moved away from the contacts, and the
+  lines are as wide as their pads.
+- The DI wiring was unbalanced. In the first cut dim carried 8.26 fF and dip 7.90 fF, and equal line
+  lengths alone still gave 8.02 and 8.29 fF, which moved the offset by -1.0 mV on four seeds compared.
+  The two DI lines now swap rows at the centre, for 8.38 and 8.46 fF.
+
+Offset sigma fell with the split input pair
+-------------------------------------------
+
+The first CI run read an offset sigma of 2.03 mV over 30 samples at tt. With each input device drawn
+as two parallel halves for the common-centroid quad, the schematic read 1.40 mV and the extraction
+1.35 mV over the same 30 seeds (``signoff sim ... offset --corner tt --samples 30``, with and without
+``--schematic``). Two halves of half the area should match one whole device, and 0.69 of the old figure
+is an unlikely draw at 30 samples. We have not found the cause. Samples can't be paired between the
+two netlists, because the extraction orders the devices differently and so draws differently.
+
+Levels moved by the floating bottom plates
+------------------------------------------
+
+The first CI run with the drawn bank (commit 4576baf) read level errors of +0.727, +0.628, +0.556,
++0.288 and -0.099 V for 10 to 30 V at tt, against 0.079 V at worst on the schematic, and ``drift_flag``
+failed: the first 10 V pulse held 10.73 V, above the +4% window of the nominal level, but the circuit's
+own threshold sat as high and raised no flag.
+
+- Cause: the bottom plate of an unselected group floats through the frame. In the extraction each
+  bottom-plate net has 0.43 to 0.56 pF to ground and 0.14 to 0.28 pF to each other group's net,
+  mostly from the Metal4 tracks that run through the array, against the schematic's estimate of 5 fF.
+  Through the group's 12.5 pF that wiring loads att, by about 1.8 pF at 10 V with four groups off and
+  by nothing at 30 V. The ratio trim, found at 30 V, can't take out a load that differs from level to
+  level.
+- Fix: a capacitance model of the extracted nets (selected tracks grounded, the rest floating) chose
+  41 base units and groups of 25, 26, 26 and 27, the same 145 units in the same array, each group still
+  point-symmetric but for one unit. The bank on its new extraction, loaded as in ``bank_ratio`` and
+  set to each level in turn at tt, gives ratios that put the levels +0.030, +0.002, +0.080 and
+  +0.033 V from 10 to 25 V once 30 V is trimmed (a private deck run by ``signoff sim``).
