@@ -29,7 +29,7 @@ lind la lx_r {lind}
 rind lx_r lx {rind}
 bret ret_g gnd v = v(vdd) - v(chg_g)
 .model dhv d is=1e-12 n=1.6 rs=0.2 cjo=2p bv=100
-.model dbody d is=1e-14 n=1 cjo=5p
+.model dbody d is=1e-14 n=1 rs=0.1 cjo=5p
 .ends pulser_core
 
 * Switch with a smooth logistic turn-on around 0.6 V. The exponent is clipped, because an overflow

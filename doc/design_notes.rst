@@ -284,3 +284,50 @@ own threshold sat as high and raised no flag.
   point-symmetric but for one unit. The bank on its new extraction, loaded as in ``bank_ratio`` and
   set to each level in turn at tt, gives ratios that put the levels +0.030, +0.002, +0.080 and
   +0.033 V from 10 to 25 V once 30 V is trimmed (a private deck run by ``signoff sim``).
+
+Offset at the corners and at the highest threshold
+--------------------------------------------------
+
+``make offset-corners`` runs ``offset`` on the extracted comparator with 30 fixed-seed samples at the
+extreme corners, and at slow_cold with the common mode at 0.956 V, the highest threshold the trim can
+select (tap 91). The sign-off row samples tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and common mode
+     - Sigma (mV)
+     - Mean (mV)
+     - Range (mV)
+   * - slow_cold, 0.8 V
+     - 1.24
+     - +0.74
+     - -1.83 to +3.62
+   * - fast_hot, 0.8 V
+     - 1.44
+     - -0.11
+     - -3.08 to +3.32
+   * - slow_cold, 0.956 V
+     - 3.06
+     - +1.18
+     - -4.18 to +8.55
+
+The offset more than doubles at 0.956 V on the 1.08 V supply, as the first cut's note on the input pair
+at 0.99 V warned: the pair's tail node rises and the first stage's gain falls. No row covers that common
+mode, because vth reaches it only on the upper drift window of a part trimmed near the top of the pins'
+range. The model must take the offset at the threshold that each corner's trim selects (tap 34, 0.728 V,
+at slow_cold in the CI run), not the 0.8 V figure. The bench strobes every 40 ns, so only the spread stands for the 2 us frames.
+
+Solver stopped in the bench pulser's body diode
+-----------------------------------------------
+
+The CI run of commit fb58c5b stopped ``calibrate`` at slow_cold with "Timestep too small" at 110 ns,
+as the logic left reset, naming the body diode of the bench pulser's low-side switch (``dlow``). The
+same deck had run at slow_cold in the CI run of 4576baf, which differed only in the bank's extraction,
+and ``wakeup`` had stopped on the same diode at fast_hot before (above).
+
+- Cause: the body diode was modelled without series resistance, so its exponential sat directly on the
+  switching node, and small changes elsewhere in the circuit decided whether a step converged.
+- Fix: the bench diode has 0.1 ohm of series resistance, about that of the 1 ohm switch's own body
+  diode. The failing deck, cut to its first 0.6 us and run by hand, stopped in 8 s before the change and
+  ran through after it.

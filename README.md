@@ -2,9 +2,9 @@
 
 ampcal is the power-up amplitude self-calibration of a resonant ultrasound pulser, in IHP SG13G2 on a
 1.2 V supply. The pulser charges an off-chip 10 uH inductor from the battery and hands its energy to the
-transducer, so the transmit amplitude grows with the charge time. At power-up ampcal searches the
-charge time for five levels (10, 15, 20, 25 and 30 V) with eight pulses each, and holds the 30 V level
-within +-0.6 V. In operation it wakes for each transmit pulse, makes one comparison against the selected
+transducer, so the transmit amplitude grows with the charge time. At power-up ampcal trims its fine
+delay line against the clock in one settle frame, then searches the charge time for five levels (10, 15,
+20, 25 and 30 V) with eight pulses each, and holds the 30 V level within +-0.6 V. In operation it wakes for each transmit pulse, makes one comparison against the selected
 level, and flags drift without changing the stored codes.
 
 ```
@@ -14,69 +14,95 @@ level, and flags drift without changing the stored codes.
                        atten_bank -- att --> comparator --> dec, valid
    vref 1.0 V > ref_string ---------- vth -->    ^ strobe      |
                 ^ trim_sel[6:0], ref_en                        v
-   delay_line <-- stop, run, fine_sel <----- ampcal_ctrl (SystemVerilog)
-      +--> chg (to pulser core)               trim[5:0], level[2:0], tx_req
+   delay_line <-- stop, run, fine_sel, <------ ampcal_ctrl (SystemVerilog)
+      |           delay_en, delay_trim[3:0],   clk 50 MHz, rst_n, trim[5:0],
+      |           clk (= strobe)               level[2:0], tx_req
+      +--> late (trim sample) ------------->
+      +--> chg (to pulser core)
 ```
 
-| block | file | first cut |
-|---|---|---|
-| atten_bank | `cells/atten_bank.spice` | cap_cmim units of 0.5 pF, base group of 45 and four groups of 25 switched per level, bottom-plate NMOS switches grounded in every reset, reset NMOS on att |
-| ref_string | `cells/ref_string.spice` | 250 rppd units on vref, 100 taps from 0.592 to 0.988 V, 7-level transmission-gate tree, 1.5 pF cmim hold capacitor, bottom switch for power-down |
-| comparator | `cells/comparator.spice` | single-clock-phase dual-tail dynamic comparator, long NMOS input pair, kickback compensation from the strobe edge, SR latch, `valid` when the latch outputs differ |
-| delay_line | `cells/delay_line.spice` | six long-channel inverter stages into 47 fF MIM loads, taps every 5 ns at tt, 4:1 transmission-gate mux, `chg = run & !tap` |
-| ampcal_ctrl | `rtl/ampcal_ctrl.sv` | frame counter, 8-bit successive approximation with the coarse bound, five code registers, operating frames with the threshold alternation |
-| top | `cells/ampcal.spice` | the blocks, kit buffers on every logic output, and the logic in ngspice through d_cosim (Icarus) |
+| block | file | ports | design |
+|---|---|---|---|
+| atten_bank | `cells/atten_bank.spice`, drawn by `layout/atten_bank.tcl` | att, sel15, sel20, sel25, sel30, att_rst, vdd, vss | 145 cap_cmim units of 0.5 pF as separate instances (base group of 45, four groups of 25) about a common centroid, ringed by dummies, bottom-plate NMOS switches grounded in every reset, reset NMOS on att |
+| ref_string | `cells/ref_string.spice`, written by `scripts/ref_string_netlist.py` | vref, vth, trim_sel[6:0], ref_en, vdd, vss | rppd string on vref with taps 3 to 91 (0.604 to 0.956 V), decoded 4:1 leaves and a transmission-gate tree, 1.5 pF cmim hold capacitor, bottom switch for power-down |
+| comparator | `cells/comparator.spice`, drawn by `layout/comparator.tcl` | inp, inn, strobe, dec, valid, vdd, vss | single-clock-phase dual-tail dynamic comparator, NMOS input pair as a common-centroid quad, kickback compensation from the strobe edge, SR latch, `valid` when the latch outputs differ |
+| delay_line | `cells/delay_line.spice` | stop, run, fine_sel[1:0], delay_en, delay_trim[3:0], clk, late, chg, vdd, vss | current-starved stages on 20 fF cmim whose currents come from rppd branches, 4-bit trim of those resistors, a kit flop that samples tap 4 one clock after `stop` (`late`), 4:1 transmission-gate mux, `chg = run & !tap` |
+| ampcal_ctrl | `rtl/ampcal_ctrl.sv`, `rtl/ampcal_pkg.sv` | clk, rst_n, trim[5:0], level[2:0], tx_req, dec, valid, late; run, stop, fine_sel, sel15..sel30, att_rst, strobe, trim_sel, ref_en, dump, busy, cal_done, range_err, drift_hi, drift_lo, delay_en, delay_trim | settle frame with the delay trim search, 8-bit search with the coarse bound on charge times, 30 V charge window 12 clocks later, five code registers, synchronised requests, operating frames with the threshold alternation |
+| top | `cells/ampcal.spice` | att, vref, chg, dump, trim[5:0], level[2:0], tx_req, busy, cal_done, range_err, drift_hi, drift_lo, vdda, vddd, vss | the blocks, kit buffers on every logic output, and the logic in ngspice through d_cosim (Icarus) |
 
 ## Results
 
-All figures come from one CI run of commit 1dafa74 in a fresh clone (`make test`, which runs
-`signoff run signoff/ampcal.toml -j 8`), from the schematic netlists of every block on transistors.
-None is extracted yet, and the model does not exist yet.
+The new column comes from one CI run of commit fb58c5b in a fresh clone (`make test`, which runs
+`signoff run` on both configurations side by side). In it the comparator and the bank are simulated
+from their capacitance-only extraction, and the reference string, the delay line and the kit buffers
+from their schematics. The first column is the first cut's CI run of commit 1dafa74, with every block
+from its schematic. The model does not exist yet.
 
-| row | limit | tt | slow_cold | fast_hot | from |
-|---|---|---|---|---|---|
-| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | +0.076 V | +0.068 V | -0.155 V | schematic, transistors |
-| final code fired alone minus the ninth pulse | | +1.5 mV | +1.2 mV | -2.5 mV | schematic, transistors |
-| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.079 V (worst of -0.046, -0.079, -0.049, +0.019, +0.075 V) | | | schematic, transistors |
-| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | | | schematic, transistors |
-| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 ns | 911 ns | 907 ns | schematic, transistors |
-| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 2.03 mV | | | schematic, transistors |
-| comparator noise, estimate from .noise (`noise`) | 300 uV | 128 uV | 116 uV | 142 uV | schematic, estimate |
-| average analog current at 10 kHz (`average_current`) | 1 uA | 0.211 uA | | | schematic, transistors |
-| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.3 ns | 11.9 ns | 8.9 ns | schematic, transistors |
-| largest step between charge times, worst of 0 and 70 C (`fine_step`, own stretch row) | 7 ns | 5.9 ns | 8.9 ns | 9.6 ns | schematic, transistors |
-| all levels over battery, L, C0 and offset (`levels_error`) | 1.0 V | not built | | | model |
-| model code minus transistor code (`model_agreement`) | +-1 fine step | not built | | | model |
-| logic bench, reset test, flow slack and routing | | not built | | | |
+| row | limit | first cut, schematic (1dafa74): tt / slow_cold / fast_hot | core extracted (fb58c5b): tt / slow_cold / fast_hot |
+|---|---|---|---|
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | +0.076 / +0.068 / -0.155 V | -0.098 / CAL30SLOW / +0.007 V |
+| final code fired alone minus the ninth pulse | | +1.5 / +1.2 / -2.5 mV | -2.4 / ALONESLOW / -1.0 mV |
+| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.079 V | 0.099 V (worst of -0.037, -0.071, -0.072, +0.024, -0.099 V) at tt |
+| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | 0 of 4 at tt |
+| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 / 911 / 907 ns | 908 / 911 / 907 ns |
+| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 2.03 mV at tt | 1.35 mV at tt |
+| comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 128 / 116 / 142 uV | 129 / 117 / 143 uV |
+| average analog current at 10 kHz (`average_current`) | 1 uA | 0.211 uA | 0.414 uA |
+| trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | | -0.65 / -9.30 / +9.80% |
+| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.3 / 11.9 / 8.9 ns | 9.4 / 12.1 / 8.9 ns |
+| largest step between charge times, worst of 0 and 70 C (`fine_step`, own row) | 7 ns | 5.9 / 8.9 / 9.6 ns (stretch then) | 5.39 / 5.26 / 5.23 ns |
+| tap error 620 ns after the delay line wakes cold (`delay_wake`, own row) | 0.5 ns | | 0.0007 / 0.0026 / 0.0067 ns |
+| all levels over battery, L, C0 and offset (`levels_error`) | 1.0 V | not built | not built |
+| model code minus transistor code (`model_agreement`) | +-1 fine step | not built | not built |
+| logic bench, reset test, flow slack and routing | | not built | not built |
 
-The trim found at 27 C was 33 for tt, 15 for the slow process and 54 for the fast one (pins 0 to 63,
-32 nominal). The idle current in the `current` figure includes about 11 nA of the solver's node shunts.
-The stretch row `fine_step` gates nothing; its misses at slow_cold and fast_hot are the plain inverter
-line's spread, which the corners work will replace. Rows not met and parts not built are listed in
-`signoff/pending`.
+The trim found at 27 C was 31 for tt, 14 for the slow process and 53 for the fast one (pins 0 to 63,
+32 nominal), and the delay line's trim 7, 12 and 5. The current rose with the delay line's bias, about
+10 uA for the 2.2 us of each operating frame. The idle current in the `current` figure includes about
+11 nA of the solver's node shunts. The drawn core's configuration passed whole (DRC with zero errors,
+LVS, both rows, and the planted layout fault caught), with areas of 660 um2 for the comparator and
+0.103 mm2 for the bank. Rows not met and parts not built are listed in `signoff/pending`.
+
+Runs outside CI, each recorded in the design notes: a reset inside the first 30 V charge left 0.0000 V on
+the transducer when the restarted search released `dump` (`make reset-run`); the 30 V search at 3.0 V
+with L and C0 at +20% ended on code 235, 0.05 V low, with no `range_err` (`make weak-30v`); and the
+offset sigma was 1.24 mV at slow_cold and 1.44 mV at fast_hot, but 3.06 mV at slow_cold with the common
+mode at tap 91 (`make offset-corners`). Every block worked at the nine crossed corners (`make crossed`).
+
+| layout | |
+|---|---|
+| ![Comparator layout](doc/comparator_layout.png) | ![Attenuator bank layout](doc/atten_bank_layout.png) |
 
 ![Power-up search and operating pulses at tt](doc/startup_tt.png)
 
 The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the same CI run: the
 held transducer voltage at every strobe of the 40 search frames and the four operating pulses (10 V
 twice at 3.6 V, 30 V at 4.2 V and at 3.0 V), and the eighth 30 V frame with att scaled to the
-transducer.
+transducer. The layouts are drawn by `scripts/plot_layout.py` from the GDS that `make layout` builds.
 
 ## Running it
 
-On a fresh machine with the tools of this workplace (ngspice 45, Icarus 13, the IHP kit under
-`$PDK_ROOT`, and `signoff`):
+On a fresh machine with the tools of this workplace (ngspice 45, Icarus 13, Magic, KLayout, the IHP kit
+under `$PDK_ROOT`, and `signoff`):
 
     make          # installs numpy, scipy, matplotlib and pytest, runs the typical power-up calibration, plots it
-    make test     # all of CI: unit tests, Icarus tests of the logic, then signoff run on every configuration
+    make test     # all of CI: unit tests, Icarus tests of the logic, the layouts, then signoff run on both configurations
 
-`make` writes the calibration's figures to `build/run/startup.txt` and its plot to `doc/startup_tt.png`.
-`make reset-run` resets the circuit during the first 30 V charge, outside CI, and keeps its figures in
-`build/run/reset_run.txt`. The last result is in `doc/design_notes.rst`.
+`make layout` builds the drawn comparator and bank from their Magic scripts into `build/layout`, and
+`python3 scripts/plot_layout.py GDS PNG` draws a layout. `make` writes the calibration's figures to
+`build/run/startup.txt`. These targets run outside CI, and their last results are in the documents:
+
+| target | what it runs | result kept in |
+|---|---|---|
+| `make reset-run` | a reset inside the first 30 V charge at 4.2 V with L and C0 at -20% | `doc/design_notes.rst` |
+| `make weak-30v` | the 30 V search at 3.0 V with L and C0 at +20% | `doc/design_notes.rst` |
+| `make crossed` | each block's shortest bench at nine crossed corners | `doc/crossed_corners.rst` |
+| `make offset-corners` | the offset sigma at slow_cold and fast_hot, and at tap 91 (0.956 V) at slow_cold | `doc/design_notes.rst` |
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` runs it whole
-on `signoff/ampcal.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is in `signoff/pending`, which CI prints.
+on `signoff/ampcal.toml` (the whole circuit, kind models) and, beside it, on `signoff/ampcal_core.toml`
+(the drawn comparator and bank, kind analog). The last line of each is its verdict. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which CI prints.
 
 ## What sets this design apart
 
@@ -84,6 +110,8 @@ means that everything that failed is in `signoff/pending`, which CI prints.
   threshold, and the comparator always works at the same common mode.
 - One ratio trim from pins, found at 27 C against a tester's 30 V, absorbs the attenuator's absolute
   ratio, the comparator's systematic offset and its kickback together.
+- The fine delay line is trimmed against the clock at every power-up: its flop compares four steps
+  with one clock period, so the fine step stays between 5.0 and 5.4 ns at every corner and temperature.
 - The comparator fires its latch by itself as the first stage discharges, so a small overdrive gets a
   longer integration rather than a metastable read. Capacitors from the strobe edge return the charge
   that the input pair kicks onto the high-impedance threshold.
@@ -92,14 +120,27 @@ means that everything that failed is in `signoff/pending`, which CI prints.
 - The reference wakes 45 clocks before each operating strobe, during the charge for long codes, and
   draws its 17 uA only for about 1 us of each 100 us period.
 
+## Conditions of use
+
+| condition | value |
+|---|---|
+| transmit request | `tx_req` high for at least two clocks, with `level` held while it is high |
+| transducer | motional Q of about 3 or less, so a frame 2 us after another starts from rest |
+| top capacitor | 2 pF +-2.5% (C0G) |
+| reference | 1.0 V on `vref` |
+
 ## Simulation rate and CI time
 
-The whole circuit (every block on transistors, the logic in Icarus) simulates at about 3.7 us of
-circuit time per minute of one core: the 18.1 us of the 30 V search and ninth pulse took 292 s at tt in
-the CI run above, with eight runs sharing the machine's eight cores. The 434 transistors of the
-reference's mux take most of each time step. `startup` (the 80 us search, four operating pulses 10 us
-apart and the trim search) is the longest bench, at 29 minutes. CI took 44 (2634 s) minutes on
-eight cores, against an aim of 30, because `startup` alone exceeds it.
+The whole circuit (every analog block on transistors, the logic in Icarus) simulates at about 2.1 us of
+circuit time per minute of one core when ten runs share the eight cores, and about 3 us a minute
+alone. In the CI run of 4576baf the 20.1 us of the 30 V search took 555 to 572 s at each corner (728
+to 740 s in the run of fb58c5b, with hand runs beside it), and in the run of fb58c5b the 104 us of
+`startup` took 37 minutes after its 6.5-minute trim search. The first cut ran at 3.7 us a
+minute. The new delay line's starved stages and its flop cost about a third more time points and a
+third more device load, and the reduced reference string took back about a fifth (design notes).
+`startup` (trim search, settle frame, 40 search frames, four operating pulses 5 us apart) is the
+longest bench, so CI took 2674 s (45 minutes) on eight cores against an aim of 30. This stands in
+`signoff/pending` as `ci_time`.
 
 ## Notes on the benches
 
@@ -108,10 +149,14 @@ eight cores, against an aim of 30, because `startup` alone exceeds it.
   time steps an edge. Every logic output reaches the analog blocks through a kit buffer with real edges.
   This departs from a bench clock with 200 ps edges and is listed in `signoff/pending`.
 - `wakeup` and `current` load the stored codes with a bench wrapper (`bench/ctrl_preset.sv`) and then
-  run the logic's own operating frames. `calibrate` and `startup` run the power-up search itself.
+  run the logic's own operating frames. `calibrate` and `startup` run the power-up search itself, with
+  its settle frame. Their production trim run skips the settle frame (`bench/ctrl_skip_settle.sv`),
+  because the tester holds the transducer.
 - The whole-circuit runs put a 100 Gohm shunt on every node so that the operating point converges at
   slow_cold. It adds about 11 nA to the idle current that `current` reads.
-- Every figure comes from the schematic netlists. The comparator and the bank are not drawn yet.
+- In every configuration the comparator and the bank are simulated from their capacitance-only
+  extraction. The reference string and the delay line are simulated from their schematics, with
+  estimated wire loads. Each bench prints which.
 
-Design review findings and the tests that cover them are in `doc/design_review.rst`, and the failures
-met on the way in `doc/design_notes.rst`.
+Design review findings and the tests that cover them are in `doc/design_review.rst`, the failures met
+on the way in `doc/design_notes.rst`, and the crossed corners in `doc/crossed_corners.rst`.
