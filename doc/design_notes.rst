@@ -331,3 +331,12 @@ and ``wakeup`` had stopped on the same diode at fast_hot before (above).
 - Fix: the bench diode has 0.1 ohm of series resistance, about that of the 1 ohm switch's own body
   diode. The failing deck, cut to its first 0.6 us and run by hand, stopped in 8 s before the change and
   ran through after it.
+
+The 30 V level at the weak end
+------------------------------
+
+``make weak-30v`` (``scripts/weak_30v.py``, tt, hand header, every block from its schematic) runs the
+30 V search of design review R16's failing case: 3.0 V battery, inductor and C0 at +20%. With the 30 V
+charge starting 12 clocks later, the search kept code 235 (charge of about 1.37 us), held 29.98 V on
+its eighth frame and 29.95 V on the ninth pulse, and ended without ``range_err``. Code 255 would have
+been the ceiling before the window moved.
