@@ -337,6 +337,6 @@ The 30 V level at the weak end
 
 ``make weak-30v`` (``scripts/weak_30v.py``, tt, hand header, every block from its schematic) runs the
 30 V search of design review R16's failing case: 3.0 V battery, inductor and C0 at +20%. With the 30 V
-charge starting 12 clocks later, the search kept code 235 (charge of about 1.37 us), held 29.98 V on
+charge starting 12 clocks later, the search kept code 235 (70 clocks and tap 3, about 1.42 us of charge), held 29.98 V on
 its eighth frame and 29.95 V on the ninth pulse, and ended without ``range_err``. Code 255 would have
 been the ceiling before the window moved.
