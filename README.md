@@ -40,8 +40,8 @@ from its schematic. The model does not exist yet.
 
 | row | limit | first cut, schematic (1dafa74): tt / slow_cold / fast_hot | core extracted (fb58c5b): tt / slow_cold / fast_hot |
 |---|---|---|---|
-| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | +0.076 / +0.068 / -0.155 V | -0.098 / CAL30SLOW / +0.007 V |
-| final code fired alone minus the ninth pulse | | +1.5 / +1.2 / -2.5 mV | -2.4 / ALONESLOW / -1.0 mV |
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | +0.076 / +0.068 / -0.155 V | -0.098 / +0.009 (see below) / +0.007 V |
+| final code fired alone minus the ninth pulse | | +1.5 / +1.2 / -2.5 mV | -2.4 / -2.0 (see below) / -1.0 mV |
 | all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.079 V | 0.099 V (worst of -0.037, -0.071, -0.072, +0.024, -0.099 V) at tt |
 | drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | 0 of 4 at tt |
 | wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 / 911 / 907 ns | 908 / 911 / 907 ns |
@@ -55,6 +55,10 @@ from its schematic. The model does not exist yet.
 | all levels over battery, L, C0 and offset (`levels_error`) | 1.0 V | not built | not built |
 | model code minus transistor code (`model_agreement`) | +-1 fine step | not built | not built |
 | logic bench, reset test, flow slack and routing | | not built | not built |
+
+In the run of fb58c5b the solver stopped `calibrate` at slow_cold in the bench pulser's body diode (design
+notes). The slow_cold figures are from `signoff sim signoff/ampcal.toml calibrate` on commit bb4a9e2, which gave
+the body diode series resistance. That run gave -0.098 V at tt and +0.008 V at fast_hot as well.
 
 The trim found at 27 C was 31 for tt, 14 for the slow process and 53 for the fast one (pins 0 to 63,
 32 nominal), and the delay line's trim 7, 12 and 5. The current rose with the delay line's bias, about
