@@ -9,12 +9,12 @@ JOBS ?= $(shell nproc)
 RTL := rtl/ampcal_ctrl.sv
 COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv bench/cal30_frames.sv bench/ctrl_preset.sv bench/ctrl_skip_settle.sv $(RTL)
 
-.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners clean
+.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners model-sweep flow logic clean
 
 all: setup rtl calibration plots
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest cocotb
 
 rtl: build/rtl/cosim_top.vvp
 
@@ -66,6 +66,21 @@ offset-corners: layout
 	  --out build/offset_corners | tee build/run/offset_corners.txt
 	signoff sim signoff/ampcal.toml offset --corner slow_cold --samples 30 --at vcm=0.956 -j $(JOBS) \
 	  --out build/offset_tap91 | tee build/run/offset_tap91.txt
+
+# The model over battery in 0.1 V steps and L and C0 in 5% steps at each corner, outside CI
+model-sweep: layout
+	mkdir -p build/run
+	MODEL_GRID=fine signoff sim signoff/ampcal.toml model --corner tt,slow_cold,fast_hot -j 3 \
+	  --out build/model_sweep | tee build/run/model_sweep.txt
+	$(PYTHON) scripts/plot_model.py build/model_sweep doc/levels_error.png | tee -a build/run/model_sweep.txt
+
+# The logic through the kit's OpenROAD flow, and its testbenches, outside the sign-off run
+flow:
+	$(PYTHON) flow/run_flow.py
+
+logic:
+	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_reset.py
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests

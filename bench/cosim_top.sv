@@ -48,6 +48,31 @@ module cosim_top #(
     end
   end
 
+  // FRAME REPORT
+  // Every strobe of a charge is printed with its level, code and decision, so a long run shows its progress.
+  int   clocks_from_run = 0;
+  int   charge_clocks   = 0;
+  int   to_sample       = -1;
+  int   volts;
+  logic stop_before     = 1'b0;
+  logic strobe_before   = 1'b0;
+
+  always @(posedge clk) begin
+    clocks_from_run <= run ? clocks_from_run + 1 : 0;
+    stop_before     <= stop;
+    strobe_before   <= strobe;
+    if (stop && !stop_before) charge_clocks <= clocks_from_run;
+    if (strobe && !strobe_before && run) to_sample <= 3;
+    else if (to_sample > 0) to_sample <= to_sample - 1;
+    if (to_sample == 1) begin
+      volts = 10 + 5 * (sel15 + sel20 + sel25 + sel30);
+      $display("frame at %0.3f us: %0d V, code %0d, %0s", $realtime / 1000.0, volts,
+               4 * (charge_clocks - (sel30 ? ampcal_pkg::WINDOW30_START : 0)) + fine_sel,
+               (valid && !dec) ? "below" : (valid ? "above" : "not valid"));
+      $fflush;
+    end
+  end
+
   generate
     if (VARIANT == 1) begin : wrapped
       cal30_frames #(.ALONE_CODE(ALONE_CODE)) logic_block (.*);

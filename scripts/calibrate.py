@@ -1,5 +1,13 @@
+import json
+import os
+import sys
+from pathlib import Path
+
 import measure
 import simulate
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import blocks, calibration, plant, search  # noqa: E402
 
 PULSER = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
                     "xtop tx att 0 top_cap", "vtx_req tx_req 0 0"])
@@ -12,6 +20,21 @@ def held_frames(setting, name, logic, trim, frames, overrides=()):
                             simulate.traces_control(START_S + frames * simulate.FRAME_S, f"{name}.txt"), logic, overrides)
     simulate.run(setting, name, deck)
     return measure.frames(simulate.read_traces(setting.folder / f"{name}.txt"), setting.vdd)
+
+
+def model_code(setting):
+    """The model's trim and final 30 V code at this corner, from block simulations of the same netlist.
+
+    The transistors' transient has no noise and no mismatch, so the model runs without both.
+    """
+    parameters = blocks.measure_static(setting)
+    trim = calibration.production_trim(parameters)
+    parameters.update(blocks.measure_offset(setting, plant.tap_volts(parameters["tap_v"], trim + search.TAP_BASE), 0))
+    parameters["noise_uv"] = 0.0
+    (setting.folder / "block_parameters.json").write_text(json.dumps(parameters, indent=1))
+    vbat = float(os.environ.get("SIGNOFF_VBAT", 3.6))
+    found = calibration.power_up(parameters, {"vbat": vbat}, trim)
+    return trim, found.calibration.codes[search.TOP_LEVEL], found.searched_v[search.CODE_BITS - 1]
 
 
 def main():
@@ -40,6 +63,12 @@ def main():
     print(f"cal30_error_v = {ninth.held_v - 30.0:.4f}")
     print(f"alone_minus_ninth_v = {alone[0].held_v - ninth.held_v:.4f}")
 
+    model_trim, model_final, model_eighth_v = model_code(setting)
+    print(f"model_trim = {model_trim}")
+    print(f"model_cal30_code = {model_final}")
+    print(f"model_eighth_held_v = {model_eighth_v:.4f}")
+    print(f"model_code_diff = {model_final - final.code}")
+
 
 if __name__ == "__main__":
-    simulate.bench_main("calibrate", main)
+    simulate.bench_main("calibrate", main, (search.ParameterError,))

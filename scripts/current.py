@@ -1,3 +1,6 @@
+import numpy as np
+
+import measure
 import simulate
 
 CODE = 131  # the typical 30 V code
@@ -17,7 +20,9 @@ def main():
         f"meas tran q_reference integ i(vreference) from={FRAME[0]:g} to={FRAME[1]:g}",
         f"meas tran i_idle_analog avg i(vanalog) from={IDLE[0]:g} to={IDLE[1]:g}",
         f"meas tran i_idle_reference avg i(vreference) from={IDLE[0]:g} to={IDLE[1]:g}",
-        "meas tran strobes when v(xip.strobe)=0.6 rise=1"])
+        "meas tran strobes when v(xip.strobe)=0.6 rise=1",
+        "linearize i(vanalog) i(vreference) v(xip.strobe)", "set wr_singlescale", "set wr_vecnames",
+        "wrdata current.txt i(vanalog) i(vreference) v(xip.strobe)"])
     deck = simulate.ip_deck(setting, "current", simulate.operating_stimulus([REQUEST_S], 32, 4), control, logic)
     values = simulate.measures(simulate.run(setting, "current", deck), NAMES + ["strobes"])
 
@@ -28,6 +33,14 @@ def main():
     print(f"reference_charge_pc = {values['q_reference'] * 1e12:.3f}")
     print(f"idle_current_na = {idle * 1e9:.3f}")
     print(f"iavg_ua = {average * 1e6:.4f}")
+
+    table = measure.read_table(setting.folder / "current.txt")
+    if len(table) != 4:
+        raise simulate.SimulationError(f"current.txt holds {len(table)} columns, 4 expected")
+    time, analog, reference, strobe = table.values()
+    window = time <= FRAME[1]
+    np.savez_compressed(setting.folder / "current_frame.npz", time=time[window], analog=analog[window],
+                        reference=reference[window], strobe=strobe[window])
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import measure
@@ -26,14 +28,17 @@ class SimulationError(RuntimeError):
     """ngspice failed, or its run holds no usable result."""
 
 
-def bench_main(name, main):
-    """Run a bench; a failed simulation or measurement ends it with a non-zero exit."""
+def bench_main(name, main, errors=(), transistors=True):
+    """Run a bench; a failed simulation, measurement or model ends it with a non-zero exit."""
+    started = time.monotonic()
     try:
         main()
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, *errors) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"figures from transistors: {netlist_origin()}")
+    if transistors:
+        print(f"figures from transistors: {netlist_origin()}")
+    print(f"{name} took {(time.monotonic() - started) / 60:.1f} min")
 
 
 def netlist_origin():
@@ -97,16 +102,28 @@ def run(setting, name, deck, minutes=30):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     if not setting.from_tool:
         environment["SPICE_USERINIT_DIR"] = str(hand_init())
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    started = time.monotonic()
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", path.name], cwd=setting.folder, env=environment, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        watchdog = threading.Timer(minutes * 60, process.kill)
+        watchdog.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                # Hand runs show each search frame as it ends, with the wall time so far.
+                if not setting.from_tool and line.startswith("frame at "):
+                    print(f"{(time.monotonic() - started) / 60:6.1f} min  {name}: {line.strip()}", flush=True)
+        finally:
+            watchdog.cancel()
+        returncode = process.wait()
+    log = "".join(lines)
     (setting.folder / f"{name}.log").write_text(log)
+    if time.monotonic() - started >= minutes * 60:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     found = ERRORS.search(log)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{name}: {found[0].strip() if found else f'exit code {done.returncode}'}; see {setting.folder / name}.log")
+    if returncode != 0 or found:
+        raise SimulationError(f"{name}: {found[0].strip() if found else f'exit code {returncode}'}; see {setting.folder / name}.log")
     return log
 
 

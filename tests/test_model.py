@@ -1,0 +1,148 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import calibration, plant, search  # noqa: E402
+
+# An LC tank alone: no loop resistance, an ideal diode, no lx capacitance, no motional branch to speak of.
+IDEAL_TANK = {"rind": 0.0, "ron_return": 0.0, "clx": 0.0, "rm": 1e9, "lm": 1e3, "ctop": 1e-18,
+              "high_diode": {"is": 1.0, "n": 1e-6, "rs": 0.0, "cjo": 0.0}}
+
+
+def blocks(**changes):
+    parameters = plant.design_parameters()
+    parameters.update(bank_ratio_trim=list(parameters["bank_ratio"]), tap_v_trim=dict(parameters["tap_v"]),
+                      offset_trim_mv=0.0, bank_reset_offset_v_trim=0.0)
+    parameters.update(changes)
+    return parameters
+
+
+# PULSER
+@pytest.mark.parametrize("l_scale, c0_scale", [(1.0, 1.0), (0.8, 1.2), (1.2, 0.8)])
+def test_ideal_transfer_holds_i_sqrt_l_over_c(l_scale, c0_scale):
+    pulser = plant.Plant(blocks(), {"l_scale": l_scale, "c0_scale": c0_scale}, bench=IDEAL_TANK)
+    current = pulser.charged_current(pulser.charge_seconds(4, 131))
+    pulser.fire(0.0, 4, 131, 52)
+    expected = current * np.sqrt(pulser.lind / pulser.c0)
+    assert pulser.last["held_v"] == pytest.approx(expected, rel=2e-3)
+    assert pulser.last["transfer_s"] == pytest.approx(np.pi / 2 * np.sqrt(pulser.lind * pulser.c0), rel=1e-2)
+
+
+def test_charge_current_follows_l_over_r():
+    pulser = plant.Plant(blocks(), {"vbat": 3.0})
+    bench = pulser.bench
+    resistance = bench["rbat"] + bench["ron_charge"] + bench["rind"] + bench["ron_low"]
+    tau = bench["lind"] / resistance
+    assert pulser.charged_current(tau) == pytest.approx(3.0 / resistance * (1 - np.exp(-1)), rel=1e-9)
+
+
+def test_held_voltage_rises_with_code_and_battery():
+    held = {}
+    for vbat in (3.0, 4.2):
+        for code in (100, 160):
+            pulser = plant.Plant(blocks(), {"vbat": vbat})
+            pulser.fire(0.0, 4, code, 52)
+            held[vbat, code] = pulser.last["held_v"]
+    assert held[3.0, 100] < held[3.0, 160] < held[4.2, 160]
+    assert held[4.2, 100] > held[3.0, 100]
+
+
+def test_frames_carry_the_transducer_state():
+    first = plant.Plant(blocks())
+    first.fire(0.0, 4, 200, 52)
+    first.fire(2e-6, 4, 131, 52)
+    alone = plant.Plant(blocks())
+    alone.fire(0.0, 4, 131, 52)
+    carried = first.last["held_v"] - alone.last["held_v"]
+    assert carried != 0.0
+    assert abs(carried) < 0.05
+
+
+# SEARCH
+def test_search_ends_on_the_largest_code_below():
+    def judge(frame, level, code):
+        return code > 173, True
+
+    found = search.calibrate(judge)
+    assert found.codes[search.TOP_LEVEL] == 173
+    assert [trial.code for trial in found.trials[:8]] == [128, 192, 160, 176, 168, 172, 174, 173]
+    assert found.frames == search.CONSTANTS["SETTLE_FRAMES"] + search.CONSTANTS["SEARCH_FRAMES"]
+
+
+def test_invalid_decision_counts_as_above():
+    found = search.calibrate(lambda frame, level, code: (False, False))
+    assert found.codes == [0] * search.LEVELS
+    assert found.range_err
+
+
+def test_coarse_bound_decides_without_a_pulse():
+    fired = []
+
+    def judge(frame, level, code):
+        fired.append((level, code))
+        return False, True
+
+    found = search.calibrate(judge)
+    assert found.codes[search.TOP_LEVEL] == 255
+    bound = search.charge_clocks(search.TOP_LEVEL, 255)
+    lower = [trial for trial in found.trials if trial.level == 3]
+    assert all(trial.fired == (search.charge_clocks(3, trial.code) <= bound) for trial in lower)
+    assert len(fired) == sum(trial.fired for trial in found.trials)
+
+
+def test_model_search_lands_within_a_step_of_the_level():
+    parameters = blocks()
+    trim = calibration.production_trim(parameters)
+    assert trim == 32
+    found = calibration.power_up(parameters, {}, trim)
+    assert not found.calibration.range_err
+    for level, error in enumerate(found.errors):
+        assert -0.6 < error <= 0.0, f"level {level}: {error:+.3f} V"
+
+
+def test_production_trim_follows_the_bank_ratio():
+    low = blocks(bank_ratio_trim=[ratio * 0.95 for ratio in plant.design_parameters()["bank_ratio"]])
+    high = blocks(bank_ratio_trim=[ratio * 1.05 for ratio in plant.design_parameters()["bank_ratio"]])
+    assert calibration.production_trim(low) < 32 < calibration.production_trim(high)
+
+
+def test_worst_error_keeps_the_sign_in_both_orders():
+    class Found:
+        def __init__(self, errors):
+            self.errors = errors
+
+    rows = [({"n": 1}, Found([0.1, -0.5])), ({"n": 2}, Found([0.4, 0.2]))]
+    assert calibration.worst_error(rows)[0] == -0.5
+    assert calibration.worst_error(rows[::-1])[0] == -0.5
+
+
+# BAD PARAMETERS
+def test_missing_parameter_fails():
+    parameters = blocks()
+    del parameters["tap_v"]
+    with pytest.raises(search.ParameterError, match="tap_v"):
+        plant.Plant(parameters)
+
+
+@pytest.mark.parametrize("change", [{"bank_ratio": [0.08] * 4}, {"tap_delay_ns": [2.0, 7.0, 6.0, 17.0]},
+                                    {"offset_mv": float("nan")}, {"tap_v": {"3": 0.9, "52": 0.8, "91": 0.95}}])
+def test_garbled_parameter_fails(change):
+    with pytest.raises(search.ParameterError):
+        plant.Plant(blocks(**change))
+
+
+def test_garbled_bench_model_fails(tmp_path):
+    broken = tmp_path / "pulser.spice"
+    broken.write_text((Path(plant.PULSER).read_text()).replace(".param c0=470p", ".param c0=lots"))
+    with pytest.raises(search.ParameterError):
+        plant.bench_models(broken)
+    with pytest.raises(search.ParameterError):
+        plant.bench_models(tmp_path / "missing.spice")
+
+
+def test_tap_outside_the_string_fails():
+    with pytest.raises(search.ParameterError):
+        plant.tap_volts(plant.design_parameters()["tap_v"], 95)
