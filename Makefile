@@ -72,11 +72,13 @@ model-sweep: layout
 	mkdir -p build/run
 	MODEL_GRID=fine signoff sim signoff/ampcal.toml model --corner tt,slow_cold,fast_hot -j 3 \
 	  --out build/model_sweep | tee build/run/model_sweep.txt
-	$(PYTHON) scripts/plot_model.py build/model_sweep doc/levels_error.png | tee -a build/run/model_sweep.txt
+	grep -H "worst case" build/model_sweep/spec/model/*/command.log | tee -a build/run/model_sweep.txt
+	$(PYTHON) scripts/plot_datasheet.py levels build/model_sweep doc/levels_error.png
 
 # The logic through the kit's OpenROAD flow, and its testbenches, outside the sign-off run
 flow:
 	$(PYTHON) flow/run_flow.py
+	$(PYTHON) scripts/plot_layout.py --routing --width 600 build/flow/results/ihp-sg13g2/ampcal_ctrl/base/6_final.gds doc/flow_layout.png
 
 logic:
 	$(PYTHON) scripts/logic_bench.py

@@ -53,6 +53,7 @@ let supply_off = -1
 let index = 0
 let sel1 = 0
 let sel0 = 0
+let run_delay = -1
 
 * TRIM SEARCH
 * Same successive approximation as the logic: a bit is kept while the line is still late.
@@ -99,6 +100,12 @@ while index < 4
     meas tran off avg i(vsense) from=5n to=18n
     let supply_on = bias
     let supply_off = off
+    let run_edge = -1
+    meas tran run_edge trig v(run) val=$&half rise=1 targ v(chg) val=$&half rise=1
+    let run_delay = run_edge
+    if run_edge <= 0
+      echo "error: run to chg was not measured"
+    end
   end
   let index = index + 1
 end
@@ -138,5 +145,18 @@ let bias_ua = supply_on * 1e6
 print bias_ua
 let off_na = supply_off * 1e9
 print off_na
+
+* ABSOLUTE DELAYS
+* stop to chg falling at each tap, run to chg rising
+let tap0_ns = taps[0] * 1e9
+print tap0_ns
+let tap1_ns = taps[1] * 1e9
+print tap1_ns
+let tap2_ns = taps[2] * 1e9
+print tap2_ns
+let tap3_ns = taps[3] * 1e9
+print tap3_ns
+let run_delay_ns = run_delay * 1e9
+print run_delay_ns
 .endc
 .end

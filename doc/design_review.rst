@@ -4,7 +4,6 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had taken no part in it and worked
 concrete cases through it with small numerical models of the bench pulser. Each finding below has the
 failing case they showed, its severity, the fix taken into the plan, and the test or run that covers it.
-Where that test belongs to later work it is named as such, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +20,10 @@ Where that test belongs to later work it is named as such, and the item stands i
        alone holds 31.0 V.
      - high
      - The bench transducer is a backed element in tissue (1.2 kohm, Q of 2, decay 0.27 us). The
-       datasheet states the Q condition. The model will carry the C0 and motional state frame to frame.
+       datasheet states the Q condition. The model carries the C0 and motional state frame to frame.
      - ``calibrate`` fires the final code alone after the search and prints ``alone_minus_ninth_v``
-       at every corner. The frame-by-frame model is later work (pending ``model``).
+       at every corner. The model (``model/plant.py``) runs the 40 search frames on one transducer
+       state, and ``tests/test_model.py`` checks that a frame after another differs from one alone.
    * - R2
      - A reset during the first 30 V trial at 4.2 V leaves the transducer at 35.5 V, the restarted
        search keeps the top bit, and the next dump pulls att to -0.95 V.
@@ -82,8 +82,8 @@ Where that test belongs to later work it is named as such, and the item stands i
      - cmim at -10% with a +5% top capacitor moves the 30 V ratio by +17%, past the pins' +15.5%.
      - medium
      - The top capacitor is 2 pF +-2.5% (C0G), which keeps the ratio within +14.7% and -11.9%.
-     - The model computes the trim with the top capacitor at both ends at every corner. This is later
-       work (pending ``model``).
+     - The bench ``model`` finds the production trim with the top capacitor at -2.5% and +2.5% at every
+       corner and runs every level with it (row ``levels_error``).
    * - R10
      - Plain inverter taps near 3.9 ns at the fast corner leave an 8.3 ns gap from tap 3 to the next
        coarse code, 0.46 V at 56 mV/ns.
@@ -91,7 +91,7 @@ Where that test belongs to later work it is named as such, and the item stands i
      - The tap spread is measured at every corner and both temperature ends. Stages whose current is
        set from the reference string are the fallback if the model's levels row needs them.
      - ``delay_taps`` at every corner and at 0 and 70 C (own row ``fine_step``), after the trim of R11.
-       The model's levels row is later work (pending ``ampcal:spec:levels_error``).
+       The bench ``model`` takes the delay steps at the found trim at every corner into the levels row.
 
 The corners and drawn-core step was reviewed the same way before it was built, by reading the landed
 circuit and the plan for the step. Its findings follow.
@@ -156,5 +156,6 @@ circuit and the plan for the step. Its findings follow.
      - The 30 V charge starts 12 clocks later than its coarse code says (window 240 to 1515 ns), and the
        coarse bound compares charge times rather than codes.
      - ``make weak-30v`` runs the 30 V search on transistors in that case (result in the design notes).
-       ``tests/rtl/tb_search.sv`` checks the bound against the 30 V charge time. The model's levels row
-       is later work (pending ``model``).
+       ``tests/rtl/tb_search.sv`` checks the bound against the 30 V charge time. The bench ``model``
+       runs the 30 V search at 3.0 V with L and C0 at +20% at every corner and counts range errors, and
+       the logic testbench has a case at that end.

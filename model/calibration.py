@@ -32,7 +32,7 @@ def production_trim(parameters, ctop_scale=1.0):
     each trial trim, the largest trim still judged above kept, and the next one set."""
     blocks = trim_blocks(parameters)
     plant.check_blocks(blocks)
-    att = plant.ratio_with_top(blocks["bank_ratio"][search.TOP_LEVEL], ctop_scale) * TESTER_VOLTS + blocks["bank_reset_offset_v"]
+    att = plant.ratio_with_top(blocks["bank_ratio"][search.TOP_LEVEL], ctop_scale) * TESTER_VOLTS + blocks["bank_reset_offset_v"][search.TOP_LEVEL]
 
     def above(trim):
         return att - plant.tap_volts(blocks["tap_v"], trim + search.TAP_BASE) > 1e-3 * blocks["offset_mv"]

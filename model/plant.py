@@ -85,7 +85,7 @@ def design_parameters():
     nominal taps, a comparator without offset or noise and 5 ns fine steps. Logic cases use them."""
     return {
         "bank_ratio": [0.8 / volts for volts in LEVEL_VOLTS],
-        "bank_reset_offset_v": 0.0,
+        "bank_reset_offset_v": [0.0] * LEVELS,
         "tap_v": {"3": 0.8 * (1 + 0.005 * (3 - 52)), "52": 0.8, "91": 0.8 * (1 + 0.005 * (91 - 52))},
         "offset_mv": 0.0,
         "offset_sigma_mv": 0.0,
@@ -104,11 +104,14 @@ def check_blocks(parameters):
     ratios, delays, taps = parameters["bank_ratio"], parameters["tap_delay_ns"], parameters["tap_v"]
     if len(ratios) != LEVELS or not all(0 < ratio < 0.2 for ratio in ratios):
         raise ParameterError(f"bank ratios {ratios} are not five ratios between 0 and 0.2")
+    resets = parameters["bank_reset_offset_v"]
+    if len(resets) != LEVELS or not all(abs(volts) < 0.05 for volts in resets):
+        raise ParameterError(f"reset offsets {resets} are not five offsets within 50 mV")
     if len(delays) != 4 or any(later <= earlier for earlier, later in zip(delays, delays[1:])):
         raise ParameterError(f"tap delays {delays} are not four rising delays")
     if sorted(taps, key=int) != ["3", "52", "91"] or not taps["3"] < taps["52"] < taps["91"]:
         raise ParameterError(f"tap voltages {taps} are not rising taps 3, 52 and 91")
-    for key in ("offset_mv", "offset_sigma_mv", "noise_uv", "run_delay_ns", "bank_reset_offset_v"):
+    for key in ("offset_mv", "offset_sigma_mv", "noise_uv", "run_delay_ns"):
         if not np.isfinite(float(parameters[key])):
             raise ParameterError(f"{key} is {parameters[key]}")
     if parameters["offset_sigma_mv"] < 0 or parameters["noise_uv"] < 0:
@@ -249,7 +252,7 @@ class Plant:
         self._free(hold, capacitance, False)
 
         held = float(self.state[0])
-        att = self._ratio(level) * (held - released) + self.blocks["bank_reset_offset_v"]
+        att = self._ratio(level) * (held - released) + self.blocks["bank_reset_offset_v"][level]
         threshold = tap_volts(self.blocks["tap_v"], tap)
         noise = self.noise_v * self.random.standard_normal() if self.noise_v else 0.0
         dec = att - threshold > self.offset_v + noise

@@ -30,7 +30,7 @@ def model_code(setting):
     parameters = blocks.measure_static(setting)
     trim = calibration.production_trim(parameters)
     parameters.update(blocks.measure_offset(setting, plant.tap_volts(parameters["tap_v"], trim + search.TAP_BASE), 0))
-    parameters["noise_uv"] = 0.0
+    parameters.update(noise_uv=0.0, offset_sigma_mv=0.0)
     (setting.folder / "block_parameters.json").write_text(json.dumps(parameters, indent=1))
     vbat = float(os.environ.get("SIGNOFF_VBAT", 3.6))
     found = calibration.power_up(parameters, {"vbat": vbat}, trim)

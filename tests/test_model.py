@@ -15,7 +15,7 @@ IDEAL_TANK = {"rind": 0.0, "ron_return": 0.0, "clx": 0.0, "rm": 1e9, "lm": 1e3, 
 def blocks(**changes):
     parameters = plant.design_parameters()
     parameters.update(bank_ratio_trim=list(parameters["bank_ratio"]), tap_v_trim=dict(parameters["tap_v"]),
-                      offset_trim_mv=0.0, bank_reset_offset_v_trim=0.0)
+                      offset_trim_mv=0.0, bank_reset_offset_v_trim=[0.0] * 5)
     parameters.update(changes)
     return parameters
 
