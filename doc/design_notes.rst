@@ -340,3 +340,37 @@ The 30 V level at the weak end
 charge starting 12 clocks later, the search kept code 235 (70 clocks and tap 3, about 1.42 us of charge), held 29.98 V on
 its eighth frame and 29.95 V on the ninth pulse, and ended without ``range_err``. Code 255 would have
 been the ceiling before the window moved.
+
+The model's diode dropped too little at 0 C
+-------------------------------------------
+
+The first ``signoff sim signoff/ampcal.toml calibrate`` run with the model's code (commit da84526, three
+corners) printed ``model_code_diff`` of 0 at tt, -1 at slow_cold and +1 at fast_hot. The transistors'
+code 131 held 30.016, 30.009 and 30.008 V at the three corners, while the model, fired alone from the
+block parameters that the run saved, held 30.019, 30.106 and 29.863 V for it.
+
+- Cause: the model scaled the thermal voltage of the high-side diode with temperature but kept its
+  saturation current at the 27 C value. ngspice scales the saturation current too (EG of 1.11 eV, XTI
+  of 3), which keeps the diode's drop near 1.14 V at 1 A at every temperature. The model's drop fell to
+  1.04 V at 0 C and rose at 70 C.
+- Fix: the model scales the saturation current as SPICE does. From the block parameters that the same
+  run saved, the model then holds 30.019, 30.013 and 30.011 V at code 131, and its final codes equal the
+  transistors' at every corner (0, 0 and 0).
+
+The model still differs by -50 to +120 mV on the third 30 V frame (code 160, 420 ns after the dump of
+the 36.9 V frame at code 192), and the transistors' held voltage on that frame moves by 160 mV between
+the corners, while it moves by less than 15 mV on every other frame. The model carries C0 and the
+motional branch but starts the inductor and lx from rest in each frame. The cause was not found. It
+does not reach the final code, since that frame is decided 3.4 V above the level.
+
+The first model fault crashed the bank's block run
+--------------------------------------------------
+
+The first version of the planted fault for the model's levels row drew seven units of the 30 V group as
+spare dummies. In a copy of the project with it applied, the model bench stopped at tt on the bank's
+block run with a singular matrix and "Timestep too small".
+
+- Cause: a spare dummy's top plate is on vss only through the straps to its dummy neighbours. Spare
+  dummies inside the array, away from the ring, leave their top plates floating.
+- Fix: the fault marks the seven units as base units instead, which is a miscount of the groups with no
+  floating net. A crash is no catch, so the fault has to move the figure.

@@ -11,6 +11,9 @@ PULSER = Path(__file__).resolve().parent.parent / "bench" / "pulser.spice"
 CLOCK_S = 20e-9
 BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
 LEVEL_VOLTS = (10.0, 15.0, 20.0, 25.0, 30.0)
+NOMINAL_CELSIUS = 27.0
+DIODE_EG = 1.11  # SPICE defaults, which the bench's diode models keep
+DIODE_XTI = 3.0
 
 # FRAME CLOCKS
 # Counted from clock 0 of a frame, as the logic does: dump and att_rst fall one clock before run, the
@@ -153,6 +156,7 @@ class Plant:
         self.ctop = bench["ctop"] * scale["ctop_scale"]
         self.diode = bench["high_diode"]
         self.thermal_v = BOLTZMANN_Q * (273.15 + float(parameters.get("temp", 27.0)))
+        self.saturation = self._saturation_at(float(parameters.get("temp", 27.0)))
         self.random = np.random.default_rng(int(self.conditions["seed"]))
         self.offset_v = 1e-3 * (parameters["offset_mv"] + self.conditions["offset_sigmas"] * parameters["offset_sigma_mv"])
         self.noise_v = 1e-6 * parameters["noise_uv"]
@@ -195,9 +199,16 @@ class Plant:
         resistance = bench["rbat"] + bench["ron_charge"] + bench["rind"] + bench["ron_low"]
         return self.conditions["vbat"] / resistance * (1 - np.exp(-seconds * resistance / self.lind))
 
+    def _saturation_at(self, celsius):
+        """The diode's saturation current at the bench's temperature, scaled as SPICE does (EG 1.11 eV, XTI 3)."""
+        diode = self.diode
+        ratio = (273.15 + celsius) / (273.15 + NOMINAL_CELSIUS)
+        return diode["is"] * ratio ** (DIODE_XTI / diode["n"]) * np.exp(
+            (ratio - 1) * DIODE_EG / (diode["n"] * self.thermal_v))
+
     def _diode_volts(self, current):
         diode = self.diode
-        return diode["n"] * self.thermal_v * np.log1p(max(current, 0.0) / diode["is"]) + diode["rs"] * current
+        return diode["n"] * self.thermal_v * np.log1p(max(current, 0.0) / self.saturation) + diode["rs"] * current
 
     def _transfer(self, current, capacitance):
         """Resonant transfer through the high-side diode until its current ends; returns the seconds taken.

@@ -45,29 +45,40 @@ def load_json(path):
 
 
 # HELD VOLTAGE AGAINST THE SEARCH CODE
+def model_held(parameters, trim, code):
+    """The model's held voltage of one 30 V pulse from rest."""
+    pulser = plant.Plant(parameters, {"vbat": 3.6})
+    pulser.fire(0.0, search.TOP_LEVEL, code, trim + search.TAP_BASE)
+    return pulser.last["held_v"]
+
+
 def held_against_code(out, picture):
-    figure, axes = plt.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
+    figure, (curve, residual) = plt.subplots(1, 2, figsize=(10, 3.6))
+    for offset, corner in enumerate(CORNERS):
         folder = run_folder(out, "calibrate", corner)
         figures = printed(folder)
         codes = [figures.get(f"frame{index}_code") for index in range(1, 10)]
         held = [figures.get(f"frame{index}_held_v") for index in range(1, 10)]
-        if None in codes or None in held:
-            raise PlotError(f"{folder} lacks the nine frames")
-        axes.plot(codes, held, "o", color=COLOURS[corner], label=f"{corner}, transistors")
+        if None in codes or None in held or "model_trim" not in figures:
+            raise PlotError(f"{folder} lacks the nine frames or the model's trim")
         parameters = load_json(folder / "block_parameters.json")
+        trim = int(figures["model_trim"])
+        curve.plot(codes, held, "o", color=COLOURS[corner], label=f"{corner}, transistors")
         line = range(96, 200, 4)
-        model_held = []
-        for code in line:
-            pulser = plant.Plant(parameters, {"vbat": 3.6})
-            pulser.fire(0.0, search.TOP_LEVEL, code, int(figures["model_trim"]) + search.TAP_BASE)
-            model_held.append(pulser.last["held_v"])
-        axes.plot(line, model_held, "-", color=COLOURS[corner], linewidth=0.8, label=f"{corner}, model")
-    axes.axhline(30.0, color="grey", linewidth=0.5)
-    axes.set_xlabel("30 V search code (fine steps)")
-    axes.set_ylabel("held transducer voltage (V)")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+        curve.plot(line, [model_held(parameters, trim, code) for code in line], "-", color=COLOURS[corner],
+                   linewidth=0.8, label=f"{corner}, model")
+        differences = [1e3 * (model_held(parameters, trim, int(code)) - volts) for code, volts in zip(codes, held)]
+        residual.plot(np.asarray(codes) + 0.3 * (offset - 1), differences, "o", color=COLOURS[corner], label=corner)
+    curve.axhline(30.0, color="grey", linewidth=0.5)
+    curve.set_xlabel("30 V search code (fine steps)")
+    curve.set_ylabel("held transducer voltage (V)")
+    curve.legend(fontsize=7)
+    curve.grid(alpha=0.3)
+    residual.axhline(0.0, color="grey", linewidth=0.5)
+    residual.set_xlabel("30 V search code (fine steps)")
+    residual.set_ylabel("model minus transistors (mV)")
+    residual.legend(fontsize=7)
+    residual.grid(alpha=0.3)
     save(figure, picture)
 
 

@@ -89,12 +89,15 @@ transducer. The layouts are drawn by `scripts/plot_layout.py` from the GDS that 
 On a fresh machine with the tools of this workplace (ngspice 45, Icarus 13, Magic, KLayout, the IHP kit
 under `$PDK_ROOT`, and `signoff`):
 
-    make          # installs numpy, scipy, matplotlib and pytest, runs the typical power-up calibration, plots it
+    make          # installs numpy, scipy, matplotlib, pytest and cocotb, runs the typical power-up calibration, plots it
     make test     # all of CI: unit tests, Icarus tests of the logic, the layouts, then signoff run on both configurations
 
-`make layout` builds the drawn comparator and bank from their Magic scripts into `build/layout`, and
-`python3 scripts/plot_layout.py GDS PNG` draws a layout. `make` writes the calibration's figures to
-`build/run/startup.txt`. These targets run outside CI, and their last results are in the documents:
+`make` takes about 45 minutes on one core. It prints every search frame as it ends and writes the
+calibration's figures to `build/run/startup.txt`. `make layout` builds the drawn comparator and bank
+from their Magic scripts into `build/layout`, and `python3 scripts/plot_layout.py GDS PNG` draws a
+layout. `make flow` takes the logic through the kit's OpenROAD flow (`flow/run_flow.py`, about 5
+minutes) and draws the routed block, and `make logic` runs the logic's cocotb testbench and its reset
+test. These targets run outside CI, and their last results are in the documents:
 
 | target | what it runs | result kept in |
 |---|---|---|
@@ -102,6 +105,7 @@ under `$PDK_ROOT`, and `signoff`):
 | `make weak-30v` | the 30 V search at 3.0 V with L and C0 at +20% | `doc/design_notes.rst` |
 | `make crossed` | each block's shortest bench at nine crossed corners | `doc/crossed_corners.rst` |
 | `make offset-corners` | the offset sigma at slow_cold and fast_hot, and at tap 91 (0.956 V) at slow_cold | `doc/design_notes.rst` |
+| `make model-sweep` | the model with battery in 0.1 V steps and L and C0 in 5% steps at every corner | `doc/datasheet.rst` |
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` runs it whole
 on `signoff/ampcal.toml` (the whole circuit, kind models) and, beside it, on `signoff/ampcal_core.toml`
@@ -149,9 +153,13 @@ longest bench, so CI took 2674 s (45 minutes) on eight cores against an aim of 3
 ## Notes on the benches
 
 - The 50 MHz clock and the reset of the whole-circuit benches are made inside Icarus, next to the logic
-  (`bench/cosim_top.sv`). The clock reaches nothing but the logic, and an analog clock cost about 30
-  time steps an edge. Every logic output reaches the analog blocks through a kit buffer with real edges.
-  This departs from a bench clock with 200 ps edges and is listed in `signoff/pending`.
+  (`bench/cosim_top.sv`). No transistor sees that clock. Only the logic is clocked by it, and every
+  logic output, the strobe that also clocks the delay line's flop among them, reaches the analog blocks
+  through a kit buffer with real edges. A clock from ngspice with 200 ps edges cost about 30 time steps
+  an edge and was handed to Icarus twice whenever a step was rejected (design notes).
+- In hand runs (`make`, and the make targets below) each search frame prints its level, code and
+  decision as it ends, with the minutes the run has taken. Runs under `signoff` keep these lines in
+  their logs.
 - `wakeup` and `current` load the stored codes with a bench wrapper (`bench/ctrl_preset.sv`) and then
   run the logic's own operating frames. `calibrate` and `startup` run the power-up search itself, with
   its settle frame. Their production trim run skips the settle frame (`bench/ctrl_skip_settle.sv`),
