@@ -357,11 +357,12 @@ block parameters that the run saved, held 30.019, 30.106 and 29.863 V for it.
   run saved, the model then holds 30.019, 30.013 and 30.011 V at code 131, and its final codes equal the
   transistors' at every corner (0, 0 and 0).
 
-The model still differs by -50 to +120 mV on the third 30 V frame (code 160, 420 ns after the dump of
-the 36.9 V frame at code 192), and the transistors' held voltage on that frame moves by 160 mV between
-the corners, while it moves by less than 15 mV on every other frame. The model carries C0 and the
-motional branch but starts the inductor and lx from rest in each frame. The cause was not found. It
-does not reach the final code, since that frame is decided 3.4 V above the level.
+Fired frame by frame with the same nine codes, the model then stays within 7 mV of the transistors on
+every 30 V frame but the third (code 160, 420 ns after the dump of the 36.9 V frame at code 192), where
+it is 21, 5 and 172 mV high at tt, slow_cold and fast_hot. The model carries C0 and the motional branch
+but starts the inductor and lx from rest in each frame, and the transistors' third frame moves by 160 mV
+between the corners while every other frame moves by less than 15 mV. The cause was not found. That
+frame is decided 3.4 V above the level, so it does not reach the final code.
 
 The first model fault crashed the bank's block run
 --------------------------------------------------

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import plant, search  # noqa: E402
+from model import calibration, plant, search  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -67,7 +67,11 @@ def held_against_code(out, picture):
         line = range(96, 200, 4)
         curve.plot(line, [model_held(parameters, trim, code) for code in line], "-", color=COLOURS[corner],
                    linewidth=0.8, label=f"{corner}, model")
-        differences = [1e3 * (model_held(parameters, trim, int(code)) - volts) for code, volts in zip(codes, held)]
+        # The model fires the same nine frames in sequence, as the bench did, so the carried state counts.
+        pulser, differences = plant.Plant(parameters, {"vbat": 3.6}), []
+        for frame, (code, volts) in enumerate(zip(codes, held)):
+            pulser.fire(calibration.SETTLE_S + frame * calibration.FRAME_S, search.TOP_LEVEL, int(code), trim + search.TAP_BASE)
+            differences.append(1e3 * (pulser.last["held_v"] - volts))
         residual.plot(np.asarray(codes) + 0.3 * (offset - 1), differences, "o", color=COLOURS[corner], label=corner)
     curve.axhline(30.0, color="grey", linewidth=0.5)
     curve.set_xlabel("30 V search code (fine steps)")

@@ -1,0 +1,392 @@
+ampcal datasheet
+================
+
+ampcal sets the inductor charge time of a resonant ultrasound transmit pulser so that the held
+transducer voltage lands on five levels: 10, 15, 20, 25 and 30 V. It is built in IHP SG13G2 on a
+1.2 V supply. At power-up it trims its fine delay line against the 50 MHz clock, then searches a charge
+code for each level with eight pulses, and holds the codes. In operation each transmit request fires one
+pulse with the stored code of the requested level, makes one comparison, and flags drift in either
+direction without changing the codes.
+
+The pulser core, the inductor, the transducer and the 2 pF top capacitor of the attenuator are outside
+the IP. The IP holds the bottom of the attenuator (a switched cap_cmim bank), the reference string, a
+dynamic comparator, the trimmed delay line and the search logic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 68
+
+   * - Pin
+     - Dir
+     - Domain
+     - Function
+   * - ``att``
+     - in
+     - analog
+     - Bottom plate of the off-chip top capacitor. Only NMOS gates and drains touch it, and it stays
+       below 1.2 V in every frame.
+   * - ``vref``
+     - in
+     - analog
+     - 1.0 V reference. It draws about 18 uA while ``ref_en`` is high and nothing otherwise.
+   * - ``chg``
+     - out
+     - 1.2 V
+     - Charge command to the pulser core's gate driver. High for the charge time of the fired code.
+   * - ``dump``
+     - out
+     - 1.2 V
+     - Discharges the transducer and the inductor. Asserted in reset and between frames.
+   * - ``clk``
+     - in
+     - 1.2 V
+     - 50 MHz clock of the logic.
+   * - ``rst_n``
+     - in
+     - 1.2 V
+     - Asynchronous reset, active low. Its release starts the power-up calibration.
+   * - ``trim[5:0]``
+     - in
+     - 1.2 V
+     - Ratio trim from production test, 0.5% a step around trim 32. Held static.
+   * - ``level[2:0]``
+     - in
+     - 1.2 V
+     - Level of the next pulse, 0 to 4 for 10 to 30 V. Captured with ``tx_req``.
+   * - ``tx_req``
+     - in
+     - 1.2 V
+     - Transmit request, high for at least two clocks. Synchronised inside.
+   * - ``busy``
+     - out
+     - 1.2 V
+     - High during the calibration and during an operating frame.
+   * - ``cal_done``
+     - out
+     - 1.2 V
+     - Rises after the settle frame and the 40 search frames (82 us after reset).
+   * - ``range_err``
+     - out
+     - 1.2 V
+     - A level's code ended at 0 or 255, or a request named a level above 4. Cleared by reset.
+   * - ``drift_hi``, ``drift_lo``
+     - out
+     - 1.2 V
+     - Result of the last upper-window or lower-window operating pulse of any level.
+   * - ``vdda``, ``vddd``, ``vss``
+     - supply
+     -
+     - 1.2 V +-10% analog and logic supplies, ground.
+
+Registers
+---------
+
+The logic holds these registers. None is visible on a bus, and every one is cleared by ``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Register
+     - Bits
+     - Content
+   * - ``codes[0..4]``
+     - 5 x 8
+     - Charge code of each level, ``{coarse[5:0], fine[1:0]}``. The 30 V charge is 12 clocks longer
+       than its coarse code says.
+   * - ``delay_trim``
+     - 4
+     - Bias trim of the fine delay line, found in the settle frame.
+   * - ``lower_next``
+     - 5
+     - Per level, whether the next operating pulse uses the lower window.
+   * - ``range_err``, ``drift_hi``, ``drift_lo``
+     - 3
+     - The flags on the pins of the same names.
+
+Operation
+---------
+
+Power-up
+~~~~~~~~
+
+After reset the logic runs one settle frame of 100 clocks with ``dump`` asserted, in which four trials
+set the delay line's trim. The search then takes eight frames of 2 us for each level, 30 V first. In
+each frame ``dump`` falls at clock 4, ``chg`` rises at clock 5 and lasts the trial's charge time, the
+comparator is strobed 14 clocks after the end of the coarse charge, its decision is read 3 clocks later,
+and ``dump`` rises again one clock after that. A bit is kept when the held voltage is below the level,
+so each level ends on the largest code below it. A trial whose charge is longer than that of the level
+above is decided as above without a pulse.
+
+::
+
+    clock      0   4 5         5+c       +14      +17 +18            99
+    dump     ‾‾‾‾‾‾‾\_________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    chg      _________/‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________   c clocks + fine tap
+    transfer                        /\____ held ______________________
+    strobe   __________________________________/‾‾‾‾‾‾\_____________
+    decision                                          ^ read
+
+Operating pulses
+~~~~~~~~~~~~~~~~
+
+Each ``tx_req`` fires one frame with the stored code of ``level``. The delay line's bias turns on at
+clock 0 of the frame, ``chg`` rises at clock 31, and the reference turns on 45 clocks before the strobe.
+Pulses of a level alternate the threshold between +8 trim steps and -m steps (m = 17, 14, 13, 12 and
+11 for 10 to 30 V). ``drift_hi`` is set when an upper pulse is judged above, ``drift_lo`` when a lower
+pulse is judged below. A request during the calibration is ignored.
+
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Value
+   * - Battery
+     - 3.0 to 4.2 V, 0.1 ohm source resistance
+   * - Inductor
+     - 10 uH +-20%, Q of 30
+   * - Transducer
+     - C0 470 pF +-20%, motional Q of about 3 or less, so a frame 2 us after another starts from rest
+   * - Top capacitor
+     - 2 pF +-2.5% (C0G), with 0.5 pF of pad and trace on ``att``
+   * - Reference
+     - 1.0 V on ``vref``
+   * - Transmit request
+     - ``tx_req`` high for at least two clocks, with ``level`` held while it is high
+   * - Pulse rate
+     - a request while ``busy`` is high is ignored, and the longest operating frame lasts 2.5 us; the
+       current figure is at 10 kHz
+   * - Supply and temperature
+     - 1.2 V +-10%, 0 to 70 C
+
+Performance
+-----------
+
+Each row is the specification's limit and the figure at each corner. Figures marked *extracted* come
+from whole-circuit or block benches with the comparator and the bank simulated from their
+capacitance-only extraction and the reference string, the delay line and the kit's buffers from their
+schematics. Figures marked *model* come from the Python model, whose block parameters the same bench
+simulated on that netlist at the corner. The run of each figure is named under the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 8 4
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - From
+     - Run
+   * - 30 V level after eight pulses (``cal30_error``)
+     - +-0.6 V
+     - -0.098 V
+     - +0.009 V
+     - +0.008 V
+     - extracted
+     - A
+   * - Five levels over battery, L, C0, top capacitor and +-3 sigma offset (``levels_error``)
+     - 1.0 V
+     - 0.383 V
+     - 0.375 V
+     - 0.359 V
+     - model
+     - B
+   * - The same, stretch row (``levels_error_stretch``)
+     - 0.6 V
+     - 0.383 V
+     - 0.375 V
+     - 0.359 V
+     - model
+     - B
+   * - Model's final 30 V code minus the transistors' (``model_agreement``)
+     - +-1 fine step
+     - 0
+     - 0
+     - 0
+     - model and extracted
+     - A
+   * - Five levels after the power-up search (``startup_levels``)
+     - 1.0 V
+     - 0.099 V
+     - 
+     - 
+     - extracted
+     - C
+   * - Drift flags against the held amplitude (``drift_flag``)
+     - 0 pulses
+     - 0 of 4
+     - 
+     - 
+     - extracted
+     - C
+   * - Power-down to first valid comparison (``wakeup``)
+     - 1000 ns
+     - 908 ns
+     - 911 ns
+     - 907 ns
+     - extracted
+     - C
+   * - Comparator offset sigma, 30 samples at 0.8 V (``offset_sigma``)
+     - 3 mV
+     - 1.35 mV
+     - 
+     - 
+     - extracted
+     - C
+   * - Comparator noise, estimate from .noise (``noise``, ``comparator_noise``)
+     - 300 uV rms
+     - 129 uV
+     - 117 uV
+     - 143 uV
+     - extracted
+     - C
+   * - Average analog and reference current at 10 kHz (``average_current``)
+     - 1 uA
+     - 0.414 uA
+     - 
+     - 
+     - extracted
+     - D
+   * - Trim the bank needs at 30 V (``bank_ratio_trim``)
+     - -16 to +15.5%
+     - -0.65%
+     - -9.30%
+     - +9.80%
+     - extracted
+     - C
+   * - Strobe to valid at 1 mV (``decision_time``)
+     - 30 ns
+     - 9.4 ns
+     - 12.1 ns
+     - 8.9 ns
+     - extracted
+     - C
+   * - Largest step between charge times, 0 and 70 C (``fine_step``)
+     - 7 ns
+     - 5.39 ns
+     - 5.26 ns
+     - 5.23 ns
+     - schematic
+     - C
+   * - Tap error 620 ns after the delay line wakes (``delay_wake``)
+     - 0.5 ns
+     - 0.0007 ns
+     - 0.0026 ns
+     - 0.0067 ns
+     - schematic
+     - C
+   * - Logic testbench against the model (``logic_bench``)
+     - 0 checks
+     - 0 (25 cases)
+     - 
+     - 
+     - RTL
+     - E
+   * - Unknown outputs after reset (``logic_reset``)
+     - 0 outputs
+     - 0
+     - 
+     - 
+     - RTL
+     - E
+   * - Setup and hold slack, slow corner (``flow_setup_slow``, ``flow_hold_slow``)
+     - 0 ns
+     - 4.95 / 0.33 ns
+     - 
+     - 
+     - routed
+     - E
+   * - Setup and hold slack, fast corner (``flow_setup_fast``, ``flow_hold_fast``)
+     - 0 ns
+     - 5.57 / 0.094 ns
+     - 
+     - 
+     - routed
+     - E
+   * - Routing violations (``flow_route``)
+     - 0
+     - 0
+     - 
+     - 
+     - routed
+     - E
+
+Runs:
+
+- A: ``signoff sim signoff/ampcal.toml calibrate`` at the three corners on commit 9d6efd2.
+- B: ``signoff sim signoff/ampcal.toml model`` at the three corners on commit 9d6efd2, 162 conditions a
+  corner (battery 3.0, 3.6 and 4.2 V, L and C0 at -20%, 0 and +20%, top capacitor at -2.5% and +2.5%,
+  offset at -3, 0 and +3 sigma).
+- C: the CI run of commit fb58c5b (``make test`` in a fresh clone). The circuits have not changed since,
+  only the bench pulser's body diode (design notes).
+- D: ``signoff sim signoff/ampcal.toml current`` at tt on the tree of commit 36384b7.
+- E: ``signoff sim signoff/ampcal.toml logic_bench logic_reset flow`` on the tree of commit 36384b7.
+
+Rows whose slow_cold and fast_hot cells are empty are held at the typical corner only, as the
+specification states, or have no process corner. The logic's flow times its own slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners with a 5% derate at 50 MHz. The trim found at 27 C was 31, 14
+and 53 for the typical, slow and fast processes, and the delay line's trim 7, 12 and 5.
+
+Main curves
+-----------
+
+The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``offset``, ``delay``,
+``current``), ``scripts/plot_startup.py`` and ``scripts/plot_layout.py`` from the runs named with them.
+
+.. figure:: held_code.png
+
+   Held transducer voltage at every frame of the 30 V search and the ninth pulse, on transistors, with
+   the model's held voltage from the block parameters of the same bench (run A). The delay line is
+   trimmed, so the corners lie on one curve. The right panel gives the model's error when it fires the
+   same nine frames in sequence. It stays within 7 mV but on the frame that follows the 36.9 V trial,
+   where it reaches 172 mV at fast_hot (design notes).
+
+.. figure:: levels_error.png
+
+   Error of the five levels over battery, L and C0 from the model, the worst above and below over the
+   other conditions (top capacitor at -2.5% and +2.5%, offset at -3, 0 and +3 sigma), from
+   ``make model-sweep`` on commit 9d6efd2 (battery in 0.1 V steps, L and C0 in 5% steps, 6318
+   conditions a corner). The worst level was 0.382 V off at tt (30 V), 0.415 V at slow_cold (15 V) and
+   0.368 V at fast_hot (20 V), with no range error. Solid lines are the highest error, dashed the lowest.
+
+.. figure:: offset_histogram.png
+
+   Comparator offset, 30 fixed seeds at each corner on the extracted comparator, at the threshold
+   that the corner's trim selects (run B). Each sample is a bisection with one strobe from rest, as
+   in a calibration frame.
+
+.. figure:: delay_steps.png
+
+   Steps between the four taps and from tap 3 to the next coarse code after the power-up trim (run B).
+
+.. figure:: frame_current.png
+
+   Analog supply and reference current in one 30 V operating frame at tt (run D). The reference is on
+   for the 45 clocks before the strobe and the delay line's bias for the whole frame.
+
+.. figure:: startup_tt.png
+
+   The power-up search and four operating pulses at tt on transistors (run C).
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator (660 um2), from ``make layout`` on commit 9d6efd2.
+
+.. figure:: atten_bank_layout.png
+
+   The drawn attenuator bank (0.103 mm2), from ``make layout`` on commit 9d6efd2.
+
+.. figure:: flow_layout.png
+
+   The logic after the kit's OpenROAD flow (203 um by 203 um, about 800 cells), from ``make flow`` on
+   the tree of commit 36384b7.
+

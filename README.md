@@ -32,40 +32,58 @@ level, and flags drift without changing the stored codes.
 
 ## Results
 
-The new column comes from one CI run of commit fb58c5b in a fresh clone (`make test`, which runs
-`signoff run` on both configurations side by side). In it the comparator and the bank are simulated
-from their capacitance-only extraction, and the reference string, the delay line and the kit buffers
-from their schematics. The first column is the first cut's CI run of commit 1dafa74, with every block
-from its schematic. The model does not exist yet.
+Every row of both configurations is met. The table gives the figure at tt / slow_cold / fast_hot, from
+the runs named below it. In every transistor run the comparator and the bank are simulated from their
+capacitance-only extraction, and the reference string, the delay line and the kit buffers from their
+schematics. The model takes its block parameters from simulations of the same netlist, which its bench
+runs at the corner. The datasheet (`doc/datasheet.rst`) has the same table for an integrator, with the
+main curves.
 
-| row | limit | first cut, schematic (1dafa74): tt / slow_cold / fast_hot | core extracted (fb58c5b): tt / slow_cold / fast_hot |
-|---|---|---|---|
-| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | +0.076 / +0.068 / -0.155 V | -0.098 / +0.009 (see below) / +0.007 V |
-| final code fired alone minus the ninth pulse | | +1.5 / +1.2 / -2.5 mV | -2.4 / -2.0 (see below) / -1.0 mV |
-| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.079 V | 0.099 V (worst of -0.037, -0.071, -0.072, +0.024, -0.099 V) at tt |
-| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | 0 of 4 at tt |
-| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 / 911 / 907 ns | 908 / 911 / 907 ns |
-| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 2.03 mV at tt | 1.35 mV at tt |
-| comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 128 / 116 / 142 uV | 129 / 117 / 143 uV |
-| average analog current at 10 kHz (`average_current`) | 1 uA | 0.211 uA | 0.414 uA |
-| trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | | -0.65 / -9.30 / +9.80% |
-| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.3 / 11.9 / 8.9 ns | 9.4 / 12.1 / 8.9 ns |
-| largest step between charge times, worst of 0 and 70 C (`fine_step`, own row) | 7 ns | 5.9 / 8.9 / 9.6 ns (stretch then) | 5.39 / 5.26 / 5.23 ns |
-| tap error 620 ns after the delay line wakes cold (`delay_wake`, own row) | 0.5 ns | | 0.0007 / 0.0026 / 0.0067 ns |
-| all levels over battery, L, C0 and offset (`levels_error`) | 1.0 V | not built | not built |
-| model code minus transistor code (`model_agreement`) | +-1 fine step | not built | not built |
-| logic bench, reset test, flow slack and routing | | not built | not built |
+| row | limit | tt / slow_cold / fast_hot | from | run |
+|---|---|---|---|---|
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.098 / +0.009 / +0.008 V | extracted | A |
+| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`, stretch 0.6 V) | 1.0 V | 0.383 / 0.375 / 0.359 V | model | B |
+| model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted | A |
+| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.099 V | extracted | C |
+| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | extracted | C |
+| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 / 911 / 907 ns | extracted | C |
+| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV | extracted | C |
+| comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 129 / 117 / 143 uV | extracted | C |
+| average analog current at 10 kHz (`average_current`) | 1 uA | 0.414 uA | extracted | D |
+| trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | -0.65 / -9.30 / +9.80% | extracted | C |
+| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.4 / 12.1 / 8.9 ns | extracted | C |
+| largest step between charge times, 0 and 70 C (`fine_step`, own row) | 7 ns | 5.39 / 5.26 / 5.23 ns | schematic | C |
+| tap error 620 ns after the delay line wakes (`delay_wake`, own row) | 0.5 ns | 0.0007 / 0.0026 / 0.0067 ns | schematic | C |
+| logic testbench against the model, 25 cases (`logic_bench`) | 0 checks | 0 | RTL | E |
+| outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL | E |
+| setup / hold slack at the slow Liberty corner (`flow_setup_slow`, `flow_hold_slow`) | 0 ns | 4.95 / 0.33 ns | routed | E |
+| setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.57 / 0.094 ns | routed | E |
+| routing violations (`flow_route`) | 0 | 0 | routed | E |
 
-In the run of fb58c5b the solver stopped `calibrate` at slow_cold in the bench pulser's body diode (design
-notes). The slow_cold figures are from `signoff sim signoff/ampcal.toml calibrate` on commit bb4a9e2, which gave
-the body diode series resistance. That run gave -0.098 V at tt and +0.008 V at fast_hot as well.
+- A: `signoff sim signoff/ampcal.toml calibrate` at the three corners on commit 9d6efd2.
+- B: `signoff sim signoff/ampcal.toml model` at the three corners on commit 9d6efd2.
+- C: the CI run of commit fb58c5b. The circuits have not changed since, only the bench pulser's body
+  diode (design notes).
+- D: `signoff sim signoff/ampcal.toml current` at tt on the tree of commit 36384b7.
+- E: `signoff sim signoff/ampcal.toml logic_bench logic_reset flow` on the tree of commit 36384b7.
 
 The trim found at 27 C was 31 for tt, 14 for the slow process and 53 for the fast one (pins 0 to 63,
-32 nominal), and the delay line's trim 7, 12 and 5. The current rose with the delay line's bias, about
-10 uA for the 2.2 us of each operating frame. The idle current in the `current` figure includes about
-11 nA of the solver's node shunts. The drawn core's configuration passed whole (DRC with zero errors,
-LVS, both rows, and the planted layout fault caught), with areas of 660 um2 for the comparator and
-0.103 mm2 for the bank. Rows not met and parts not built are listed in `signoff/pending`.
+32 nominal), and the delay line's trim 7, 12 and 5. The model found the same trims. Its worst levels
+were 20 V at fast_hot (C0 at -20%, top capacitor at +2.5%, offset at +3 sigma), 10 V at slow_cold
+(4.2 V, L and C0 at -20%, top capacitor at +2.5%, offset at -3 sigma) and 30 V at tt (C0 at -20%, top
+capacitor at -2.5%, offset at -3 sigma), with no range error in any of the 162 conditions of a corner.
+The drawn core's configuration passed whole (DRC with zero errors, LVS, both rows, and the planted
+layout fault caught), with areas of 660 um2 for the comparator and 0.103 mm2 for the bank.
+
+The four planted faults are two circuit slips, one layout slip and one logic slip. The string fault
+gives the string's switch the enable of the wrong phase, so the string draws current in power-down
+(`average_current`). The model's fault marks seven units of the 30 V group as base units, which in a
+copy of the project gave a levels figure of 1.59 V at tt (`levels_error`). The layout fault of the core
+configuration moves one unit of the bank to the wrong group (LVS). The logic fault keeps a trial bit on
+an invalid decision, and the logic testbench found 35 failures with it.
+
+No row stands unmet, so none is carried as out of reach after three recorded attempts. The one item in
+`signoff/pending` is `ci_time`: CI runs longer than its 30-minute aim (below).
 
 Runs outside CI, each recorded in the design notes: a reset inside the first 30 V charge left 0.0000 V on
 the transducer when the restarted search released `dump` (`make reset-run`); the 30 V search at 3.0 V
@@ -79,7 +97,7 @@ mode at tap 91 (`make offset-corners`). Every block worked at the nine crossed c
 
 ![Power-up search and operating pulses at tt](doc/startup_tt.png)
 
-The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the same CI run: the
+The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the CI run of fb58c5b: the
 held transducer voltage at every strobe of the 40 search frames and the four operating pulses (10 V
 twice at 3.6 V, 30 V at 4.2 V and at 3.0 V), and the eighth 30 V frame with att scaled to the
 transducer. The layouts are drawn by `scripts/plot_layout.py` from the GDS that `make layout` builds.
