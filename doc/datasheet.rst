@@ -169,15 +169,16 @@ Conditions of use
 Performance
 -----------
 
-Each row is the specification's limit and the figure at each corner. Figures marked *extracted* come
-from whole-circuit or block benches with the comparator and the bank simulated from their
-capacitance-only extraction and the reference string, the delay line and the kit's buffers from their
-schematics. Figures marked *model* come from the Python model, whose block parameters the same bench
-simulated on that netlist at the corner. The run of each figure is named under the table.
+Each row is the specification's limit and the figure at each corner, from the CI run of commit
+85e1b01 (``make test`` in a fresh clone, in which both configurations ended SIGNOFF PASS). Figures
+marked *extracted* come from whole-circuit or block benches with the comparator and the bank simulated
+from their capacitance-only extraction and the reference string, the delay line and the kit's buffers
+from their schematics. Figures marked *model* come from the Python model, whose block parameters the
+same bench simulated on that netlist at the corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 12 8 4
+   :widths: 44 12 12 12 12 8
 
    * - Row
      - Limit
@@ -185,151 +186,120 @@ simulated on that netlist at the corner. The run of each figure is named under t
      - slow_cold
      - fast_hot
      - From
-     - Run
    * - 30 V level after eight pulses (``cal30_error``)
      - +-0.6 V
      - -0.098 V
      - +0.009 V
      - +0.008 V
      - extracted
-     - A
    * - Five levels over battery, L, C0, top capacitor and +-3 sigma offset (``levels_error``)
      - 1.0 V
      - 0.383 V
      - 0.375 V
      - 0.359 V
      - model
-     - B
    * - The same, stretch row (``levels_error_stretch``)
      - 0.6 V
      - 0.383 V
      - 0.375 V
      - 0.359 V
      - model
-     - B
    * - Model's final 30 V code minus the transistors' (``model_agreement``)
      - +-1 fine step
      - 0
      - 0
      - 0
      - model and extracted
-     - A
    * - Five levels after the power-up search (``startup_levels``)
      - 1.0 V
      - 0.099 V
      - 
      - 
      - extracted
-     - C
    * - Drift flags against the held amplitude (``drift_flag``)
      - 0 pulses
      - 0 of 4
      - 
      - 
      - extracted
-     - C
    * - Power-down to first valid comparison (``wakeup``)
      - 1000 ns
      - 908 ns
      - 911 ns
      - 907 ns
      - extracted
-     - C
    * - Comparator offset sigma, 30 samples at 0.8 V (``offset_sigma``)
      - 3 mV
      - 1.35 mV
      - 
      - 
      - extracted
-     - C
    * - Comparator noise, estimate from .noise (``noise``, ``comparator_noise``)
      - 300 uV rms
      - 129 uV
      - 117 uV
      - 143 uV
      - extracted
-     - C
    * - Average analog and reference current at 10 kHz (``average_current``)
      - 1 uA
      - 0.414 uA
      - 
      - 
      - extracted
-     - D
    * - Trim the bank needs at 30 V (``bank_ratio_trim``)
      - -16 to +15.5%
      - -0.65%
      - -9.30%
      - +9.80%
      - extracted
-     - C
    * - Strobe to valid at 1 mV (``decision_time``)
      - 30 ns
      - 9.4 ns
      - 12.1 ns
      - 8.9 ns
      - extracted
-     - C
    * - Largest step between charge times, 0 and 70 C (``fine_step``)
      - 7 ns
      - 5.39 ns
      - 5.26 ns
      - 5.23 ns
      - schematic
-     - C
    * - Tap error 620 ns after the delay line wakes (``delay_wake``)
      - 0.5 ns
      - 0.0007 ns
      - 0.0026 ns
      - 0.0067 ns
      - schematic
-     - C
    * - Logic testbench against the model (``logic_bench``)
      - 0 checks
      - 0 (25 cases)
      - 
      - 
      - RTL
-     - E
    * - Unknown outputs after reset (``logic_reset``)
      - 0 outputs
      - 0
      - 
      - 
      - RTL
-     - E
    * - Setup and hold slack, slow corner (``flow_setup_slow``, ``flow_hold_slow``)
      - 0 ns
      - 4.95 / 0.33 ns
      - 
      - 
      - routed
-     - E
    * - Setup and hold slack, fast corner (``flow_setup_fast``, ``flow_hold_fast``)
      - 0 ns
      - 5.57 / 0.094 ns
      - 
      - 
      - routed
-     - E
    * - Routing violations (``flow_route``)
      - 0
      - 0
      - 
      - 
      - routed
-     - E
-
-Runs:
-
-- A: ``signoff sim signoff/ampcal.toml calibrate`` at the three corners on commit 9d6efd2.
-- B: ``signoff sim signoff/ampcal.toml model`` at the three corners on commit 9d6efd2, 162 conditions a
-  corner (battery 3.0, 3.6 and 4.2 V, L and C0 at -20%, 0 and +20%, top capacitor at -2.5% and +2.5%,
-  offset at -3, 0 and +3 sigma).
-- C: the CI run of commit fb58c5b (``make test`` in a fresh clone). The circuits have not changed since,
-  only the bench pulser's body diode (design notes).
-- D: ``signoff sim signoff/ampcal.toml current`` at tt on the tree of commit 36384b7.
-- E: ``signoff sim signoff/ampcal.toml logic_bench logic_reset flow`` on the tree of commit 36384b7.
 
 Rows whose slow_cold and fast_hot cells are empty are held at the typical corner only, as the
 specification states, or have no process corner. The logic's flow times its own slow (1.08 V, 125 C)
@@ -338,6 +308,16 @@ and 53 for the typical, slow and fast processes, and the delay line's trim 7, 12
 
 Main curves
 -----------
+
+Runs named with the curves:
+
+- A: ``signoff sim signoff/ampcal.toml calibrate`` at the three corners on commit 9d6efd2, which gave
+  the same figures as the CI run.
+- B: ``signoff sim signoff/ampcal.toml model`` at the three corners on commit 9d6efd2, the same as the
+  CI run.
+- C: the CI run of commit fb58c5b. The circuits have not changed since, only the bench pulser's body
+  diode (design notes).
+- D: ``signoff sim signoff/ampcal.toml current`` at tt on the tree of commit 36384b7.
 
 The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``offset``, ``delay``,
 ``current``), ``scripts/plot_startup.py`` and ``scripts/plot_layout.py`` from the runs named with them.

@@ -4,8 +4,9 @@ ampcal is the power-up amplitude self-calibration of a resonant ultrasound pulse
 1.2 V supply. The pulser charges an off-chip 10 uH inductor from the battery and hands its energy to the
 transducer, so the transmit amplitude grows with the charge time. At power-up ampcal trims its fine
 delay line against the clock in one settle frame, then searches the charge time for five levels (10, 15,
-20, 25 and 30 V) with eight pulses each, and holds the 30 V level within +-0.6 V. In operation it wakes for each transmit pulse, makes one comparison against the selected
-level, and flags drift without changing the stored codes.
+20, 25 and 30 V) with eight pulses each, and holds the 30 V level within +-0.6 V. In operation it
+wakes for each transmit pulse, makes one comparison against the selected level, and flags drift
+without changing the stored codes.
 
 ```
  vbat - pulser core -+- transducer (C0)               bench models
@@ -23,7 +24,7 @@ level, and flags drift without changing the stored codes.
 
 | block | file | ports | design |
 |---|---|---|---|
-| atten_bank | `cells/atten_bank.spice`, drawn by `layout/atten_bank.tcl` | att, sel15, sel20, sel25, sel30, att_rst, vdd, vss | 145 cap_cmim units of 0.5 pF as separate instances (base group of 45, four groups of 25) about a common centroid, ringed by dummies, bottom-plate NMOS switches grounded in every reset, reset NMOS on att |
+| atten_bank | `cells/atten_bank.spice`, drawn by `layout/atten_bank.tcl` | att, sel15, sel20, sel25, sel30, att_rst, vdd, vss | 145 cap_cmim units of 0.5 pF as separate instances (base group of 41, groups of 25, 26, 26 and 27) about a common centroid, ringed by dummies, bottom-plate NMOS switches grounded in every reset, reset NMOS on att |
 | ref_string | `cells/ref_string.spice`, written by `scripts/ref_string_netlist.py` | vref, vth, trim_sel[6:0], ref_en, vdd, vss | rppd string on vref with taps 3 to 91 (0.604 to 0.956 V), decoded 4:1 leaves and a transmission-gate tree, 1.5 pF cmim hold capacitor, bottom switch for power-down |
 | comparator | `cells/comparator.spice`, drawn by `layout/comparator.tcl` | inp, inn, strobe, dec, valid, vdd, vss | single-clock-phase dual-tail dynamic comparator, NMOS input pair as a common-centroid quad, kickback compensation from the strobe edge, SR latch, `valid` when the latch outputs differ |
 | delay_line | `cells/delay_line.spice` | stop, run, fine_sel[1:0], delay_en, delay_trim[3:0], clk, late, chg, vdd, vss | current-starved stages on 20 fF cmim whose currents come from rppd branches, 4-bit trim of those resistors, a kit flop that samples tap 4 one clock after `stop` (`late`), 4:1 transmission-gate mux, `chg = run & !tap` |
@@ -32,40 +33,34 @@ level, and flags drift without changing the stored codes.
 
 ## Results
 
-Every row of both configurations is met. The table gives the figure at tt / slow_cold / fast_hot, from
-the runs named below it. In every transistor run the comparator and the bank are simulated from their
-capacitance-only extraction, and the reference string, the delay line and the kit buffers from their
-schematics. The model takes its block parameters from simulations of the same netlist, which its bench
-runs at the corner. The datasheet (`doc/datasheet.rst`) has the same table for an integrator, with the
-main curves.
+Every row of both configurations is met. The table gives the figure at tt / slow_cold / fast_hot from
+one CI run of commit 85e1b01 in a fresh clone (`.ci/run`, 3482 s), in which both configurations ended
+SIGNOFF PASS and every planted fault was caught. In every transistor run the comparator and the bank are
+simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
+buffers from their schematics. The model takes its block parameters from simulations of the same
+netlist, which its bench runs at the corner. The datasheet (`doc/datasheet.rst`) has the same table for
+an integrator, with the main curves.
 
-| row | limit | tt / slow_cold / fast_hot | from | run |
-|---|---|---|---|---|
-| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.098 / +0.009 / +0.008 V | extracted | A |
-| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`, stretch 0.6 V) | 1.0 V | 0.383 / 0.375 / 0.359 V | model | B |
-| model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted | A |
-| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.099 V | extracted | C |
-| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | extracted | C |
-| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 / 911 / 907 ns | extracted | C |
-| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV | extracted | C |
-| comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 129 / 117 / 143 uV | extracted | C |
-| average analog current at 10 kHz (`average_current`) | 1 uA | 0.414 uA | extracted | D |
-| trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | -0.65 / -9.30 / +9.80% | extracted | C |
-| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.4 / 12.1 / 8.9 ns | extracted | C |
-| largest step between charge times, 0 and 70 C (`fine_step`, own row) | 7 ns | 5.39 / 5.26 / 5.23 ns | schematic | C |
-| tap error 620 ns after the delay line wakes (`delay_wake`, own row) | 0.5 ns | 0.0007 / 0.0026 / 0.0067 ns | schematic | C |
-| logic testbench against the model, 25 cases (`logic_bench`) | 0 checks | 0 | RTL | E |
-| outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL | E |
-| setup / hold slack at the slow Liberty corner (`flow_setup_slow`, `flow_hold_slow`) | 0 ns | 4.95 / 0.33 ns | routed | E |
-| setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.57 / 0.094 ns | routed | E |
-| routing violations (`flow_route`) | 0 | 0 | routed | E |
-
-- A: `signoff sim signoff/ampcal.toml calibrate` at the three corners on commit 9d6efd2.
-- B: `signoff sim signoff/ampcal.toml model` at the three corners on commit 9d6efd2.
-- C: the CI run of commit fb58c5b. The circuits have not changed since, only the bench pulser's body
-  diode (design notes).
-- D: `signoff sim signoff/ampcal.toml current` at tt on the tree of commit 36384b7.
-- E: `signoff sim signoff/ampcal.toml logic_bench logic_reset flow` on the tree of commit 36384b7.
+| row | limit | tt / slow_cold / fast_hot | from |
+|---|---|---|---|
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.098 / +0.009 / +0.008 V | extracted |
+| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`, stretch 0.6 V) | 1.0 V | 0.383 / 0.375 / 0.359 V | model |
+| model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted |
+| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.099 V | extracted |
+| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | extracted |
+| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 / 911 / 907 ns | extracted |
+| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV | extracted |
+| comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 129 / 117 / 143 uV | extracted |
+| average analog current at 10 kHz (`average_current`) | 1 uA | 0.414 uA | extracted |
+| trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | -0.65 / -9.30 / +9.80% | extracted |
+| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.4 / 12.1 / 8.9 ns | extracted |
+| largest step between charge times, 0 and 70 C (`fine_step`, own row) | 7 ns | 5.39 / 5.26 / 5.23 ns | schematic |
+| tap error 620 ns after the delay line wakes (`delay_wake`, own row) | 0.5 ns | 0.0007 / 0.0026 / 0.0067 ns | schematic |
+| logic testbench against the model, 25 cases (`logic_bench`) | 0 checks | 0 | RTL |
+| outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL |
+| setup / hold slack at the slow Liberty corner (`flow_setup_slow`, `flow_hold_slow`) | 0 ns | 4.95 / 0.33 ns | routed |
+| setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.57 / 0.094 ns | routed |
+| routing violations (`flow_route`) | 0 | 0 | routed |
 
 The trim found at 27 C was 31 for tt, 14 for the slow process and 53 for the fast one (pins 0 to 63,
 32 nominal), and the delay line's trim 7, 12 and 5. The model found the same trims. Its worst levels
@@ -104,14 +99,15 @@ transducer. The layouts are drawn by `scripts/plot_layout.py` from the GDS that 
 
 ## Running it
 
-On a fresh machine with the tools of this workplace (ngspice 45, Icarus 13, Magic, KLayout, the IHP kit
-under `$PDK_ROOT`, and `signoff`):
+On a fresh machine with the tools of this workplace (ngspice 45, Icarus 13, Magic, KLayout, Yosys,
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP kit under `$PDK_ROOT`, and `signoff`):
 
     make          # installs numpy, scipy, matplotlib, pytest and cocotb, runs the typical power-up calibration, plots it
     make test     # all of CI: unit tests, Icarus tests of the logic, the layouts, then signoff run on both configurations
 
-`make` takes about 45 minutes on one core. It prints every search frame as it ends and writes the
-calibration's figures to `build/run/startup.txt`. `make layout` builds the drawn comparator and bank
+`make` runs the whole circuit's power-up calibration at tt, which took 43 minutes in the CI run of
+fb58c5b. It prints every search frame as it ends, with the minutes taken, and writes the calibration's
+figures to `build/run/startup.txt`. `make layout` builds the drawn comparator and bank
 from their Magic scripts into `build/layout`, and `python3 scripts/plot_layout.py GDS PNG` draws a
 layout. `make flow` takes the logic through the kit's OpenROAD flow (`flow/run_flow.py`, about 5
 minutes) and draws the routed block, and `make logic` runs the logic's cocotb testbench and its reset
@@ -165,8 +161,10 @@ to 740 s in the run of fb58c5b, with hand runs beside it), and in the run of fb5
 minute. The new delay line's starved stages and its flop cost about a third more time points and a
 third more device load, and the reduced reference string took back about a fifth (design notes).
 `startup` (trim search, settle frame, 40 search frames, four operating pulses 5 us apart) is the
-longest bench, so CI took 2674 s (45 minutes) on eight cores against an aim of 30. This stands in
-`signoff/pending` as `ci_time`.
+longest bench, 40.7 minutes in the CI run of 85e1b01. That run also took the model bench (10.5 to 11.5
+minutes a corner), `calibrate` with the model's block runs (21 minutes a corner), the flow and the
+three planted faults of the whole circuit (1020 s after the rows), so CI took 3482 s (58 minutes) on
+eight cores against an aim of 30. This stands in `signoff/pending` as `ci_time`.
 
 ## Notes on the benches
 
