@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 
 RTL := rtl/ampcal_ctrl.sv
-COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv bench/cal30_frames.sv bench/ctrl_preset.sv bench/ctrl_skip_settle.sv $(RTL)
+COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv $(RTL)
 
 .PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners model-sweep flow logic clean
 

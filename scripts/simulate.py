@@ -148,8 +148,7 @@ def read_traces(path, extra=()):
     return dict(zip(names, raw.values()))
 
 
-LOGIC_FILES = ("rtl/ampcal_pkg.sv", "bench/cosim_top.sv", "bench/cal30_frames.sv", "bench/ctrl_preset.sv",
-               "bench/ctrl_skip_settle.sv", "rtl/ampcal_ctrl.sv")
+LOGIC_FILES = ("rtl/ampcal_pkg.sv", "bench/cosim_top.sv", "rtl/ampcal_ctrl.sv")
 VARIANTS = {"search": 0, "frames30": 1, "preset": 2, "skip_settle": 3}
 CONSTANTS = measure.package_constants()
 FRAME_S = CONSTANTS["FRAME_CLOCKS"] * measure.CLOCK_PERIOD

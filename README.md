@@ -176,10 +176,11 @@ eight cores against an aim of 30. This stands in `signoff/pending` as `ci_time`.
 - In hand runs (`make`, and the make targets below) each search frame prints its level, code and
   decision as it ends, with the minutes the run has taken. Runs under `signoff` keep these lines in
   their logs.
-- `wakeup` and `current` load the stored codes with a bench wrapper (`bench/ctrl_preset.sv`) and then
-  run the logic's own operating frames. `calibrate` and `startup` run the power-up search itself, with
-  its settle frame. Their production trim run skips the settle frame (`bench/ctrl_skip_settle.sv`),
-  because the tester holds the transducer.
+- One bench top (`bench/cosim_top.sv`) lists the logic's ports once and holds every bench variant,
+  chosen by its `VARIANT` parameter. `wakeup` and `current` load the stored codes at reset release and
+  then run the logic's own operating frames. `calibrate` and `startup` run the power-up search itself,
+  with its settle frame. Their production trim run skips the settle frame, because the tester holds the
+  transducer. `calibrate` adds one frame of the final 30 V code after the search, or fires it alone.
 - The whole-circuit runs put a 100 Gohm shunt on every node so that the operating point converges at
   slow_cold. It adds about 11 nA to the idle current that `current` reads.
 - In every configuration the comparator and the bank are simulated from their capacitance-only
