@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/ampcal_ctrl.sv
 COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv $(RTL)
 
-.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners model-sweep flow logic clean
+.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners offset-pairs mismatch-30v model-sweep flow logic clean
 
 all: setup rtl calibration plots
 
@@ -56,7 +56,7 @@ CROSSED := ff_hot_low,ss_hot,ff_cold,sf_low,sf_high,fs_low,fs_high,ss_fast_passi
 
 crossed: layout
 	mkdir -p build/run
-	signoff sim bench/crossed.toml delay_taps decide ref_taps bank_ratio --corner $(CROSSED) -j $(JOBS) \
+	signoff sim bench/crossed.toml delay_taps decide ref_taps ref_wake bank_ratio --corner $(CROSSED) -j $(JOBS) \
 	  --out build/crossed | tee build/run/crossed.txt
 
 # Offset sigma at the extreme corners, and at the highest threshold the trim can select (tap 91)
@@ -66,6 +66,21 @@ offset-corners: layout
 	  --out build/offset_corners | tee build/run/offset_corners.txt
 	signoff sim signoff/ampcal.toml offset --corner slow_cold --samples 30 --at vcm=0.956 -j $(JOBS) \
 	  --out build/offset_tap91 | tee build/run/offset_tap91.txt
+
+# Offset sigma of the split input pair and of a whole-device pair (in a scratch copy), 60 seeds each at tt
+offset-pairs:
+	mkdir -p build/run
+	signoff sim signoff/ampcal.toml offset --corner tt --samples 60 --schematic -j $(JOBS) --out build/offset_split \
+	  | tee build/run/offset_split.txt
+	$(PYTHON) scripts/offset_pairs.py whole-pair build/whole_pair
+	cd build/whole_pair && signoff sim signoff/ampcal.toml offset --corner tt --samples 60 --schematic -j $(JOBS) \
+	  --out ../offset_whole | tee ../run/offset_whole.txt
+	$(PYTHON) scripts/offset_pairs.py compare build/offset_split build/offset_whole | tee build/run/offset_pairs.txt
+
+# The 30 V search at tt with the kit's mismatch on six fixed seeds, at the trim found without mismatch
+mismatch-30v: rtl
+	mkdir -p build/run
+	$(PYTHON) scripts/mismatch_30v.py | tee build/run/mismatch_30v.txt
 
 # The model over battery in 0.1 V steps and L and C0 in 5% steps at each corner, outside CI
 model-sweep: layout

@@ -67,10 +67,13 @@ failing case they showed, its severity, the fix taken into the plan, and the tes
      - If ``tx_req`` wakes the IP and the frame follows, the strobe comes 0.7 to 1.45 us after the wake,
        so the wake-up row can never read below 1 us.
      - medium
-     - ``ref_en`` rises 45 clocks before the strobe, during the charge for long codes, and falls after
-       the decision.
+     - ``ref_en`` rises before the strobe, during the charge for long codes, and falls after the
+       decision. The lead is ``REF_LEAD_CLOCKS`` in the logic's package, 35 clocks, 32% more than the
+       reference's slowest settling from a rail (530 ns at tap 3 and slow_cold).
      - ``wakeup`` and ``current`` run the operating frame of the logic. ``tests/rtl/tb_operate.sv``
-       checks the 45-clock lead for short and long codes.
+       checks the lead for short and long codes. The own row ``ref_wake_lead`` holds the slowest
+       settling of ``bench/ref_wake.sp`` (taps 3, 52 and 91 from either rail) to the lead less 30% at
+       every corner.
    * - R8
      - At the planned 3 us of circuit time a minute, ``startup`` would take 27 minutes and a 100 us
        ``current`` run 33 minutes.

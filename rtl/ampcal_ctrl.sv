@@ -38,6 +38,9 @@ module ampcal_ctrl (
   localparam logic [6:0] WINDOW_UP  = 7'd8;
   localparam logic [6:0] WINDOW30   = 7'(WINDOW30_START);
 
+  // The shortest operating frame strobes at clock 45, and ref_en must rise inside its frame.
+  if (REF_LEAD_CLOCKS > 45) $error("REF_LEAD_CLOCKS wraps the operating frame");
+
   typedef enum logic [1:0] {CALIBRATE, IDLE, OPERATE} mode_t;
 
   mode_t      mode;
@@ -102,7 +105,7 @@ module ampcal_ctrl (
   wire [6:0] sample_at  = stop_at + 7'd17;
   wire [6:0] end_at     = stop_at + 7'd18;
   wire [6:0] release_at = run_at - 7'd1;
-  wire [6:0] ref_at     = strobe_at - 7'd45;
+  wire [6:0] ref_at     = strobe_at - 7'(REF_LEAD_CLOCKS);
 
   // DELAY TRIM TRIALS
   // The line's flop samples a further tap on the strobe, one clock after stop; late keeps the bit.

@@ -7,6 +7,11 @@ package ampcal_pkg;
   localparam int SEARCH_FRAMES  = 40;   // five levels of eight trials
   localparam int WINDOW30_START = 12;   // clocks added to every 30 V charge
 
+  // OPERATING FRAME
+  // The reference's slowest wake from a rail is 530 ns (tap 3 from 1.0 V at slow_cold), and the lead
+  // leaves 32% on top of it.
+  localparam int REF_LEAD_CLOCKS = 35;  // ref_en before the strobe
+
   // SETTLE FRAME
   localparam int TRIM_TRIALS     = 4;
   localparam int TRIM_FIRST_STOP = 31;  // the delay line's bias has 620 ns to start

@@ -348,7 +348,7 @@
     check(rises[RUN] == 1 && rises[STOP] == 1 && rises[STROBE] == 1 && rises[REF_EN] == 1
           && falls[DUMP] == 1 && falls[ATT_RST] == 1,
           $sformatf("%s: one run, stop, strobe, ref_en and release", name));
-    check(rise_at[REF_EN] == rise_at[STROBE] - 45,
+    check(rise_at[REF_EN] == rise_at[STROBE] - ampcal_pkg::REF_LEAD_CLOCKS,
           $sformatf("%s: ref_en rises %0d clocks before the strobe", name, rise_at[STROBE] - rise_at[REF_EN]));
     check(fall_at[DUMP] == rise_at[RUN] - 1 && fall_at[ATT_RST] == rise_at[RUN] - 1,
           $sformatf("%s: dump and att_rst fall %0d and %0d clocks before run", name,

@@ -139,8 +139,9 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
   that the input pair kicks onto the high-impedance threshold.
 - Operating pulses alternate an upper window of +8 trim steps and a lower one widened by one worst fine
   step, so drift is flagged in both directions with the codes untouched.
-- The reference wakes 45 clocks before each operating strobe, during the charge for long codes, and
-  draws its 17 uA only for about 1 us of each 100 us period.
+- The reference wakes 35 clocks before each operating strobe, during the charge for long codes, and
+  draws its 17 uA only for about 0.8 us of each 100 us period. The lead is 32% longer than its slowest
+  settling from a rail.
 
 ## Conditions of use
 
