@@ -375,3 +375,25 @@ block run with a singular matrix and "Timestep too small".
   dummies inside the array, away from the ring, leave their top plates floating.
 - Fix: the fault marks the seven units as base units instead, which is a miscount of the groups with no
   floating net. A crash is no catch, so the fault has to move the figure.
+
+Reference lead and the lowest tap
+---------------------------------
+
+The logic raised ``ref_en`` 45 clocks before each operating strobe, so ``wakeup`` read 907 to 911 ns
+against its 1000 ns limit while ``ref_taps`` showed the threshold settled at code 52 within 270 to 333 ns.
+Code 52 is not the slowest code, though. The string's own resistance seen from a tap is largest at the
+bottom of the selectable range, and the transmission gates are weakest near mid-supply at slow_cold.
+
+- ``bench/ref_wake.sp`` wakes six strings at once, at taps 3, 52 and 91, each from a hold at 0 V and at
+  1.0 V, and prints the last entry into the 0.3 mV band. It ran by ``signoff sim`` at the three locked
+  corners (a private copy of ``bench/crossed.toml`` with those corners) and at the nine crossed corners
+  (``bench/crossed.toml``), on the netlist of commit 5e0f455.
+- Tap 3 from 1.0 V is the slowest everywhere: 344.8 ns at tt, 529.8 ns at slow_cold, 294.8 ns at
+  fast_hot, and 300.8 to 443.5 ns at the crossed corners (ss_hot the slowest). Tap 52 took at most
+  346.6 ns (slow_cold, from 0 V) and tap 91 at most 158.7 ns.
+- The lead is now 35 clocks (700 ns), 32% above 529.8 ns. It lives in the logic's package as
+  ``REF_LEAD_CLOCKS``, with an elaboration check that the shortest operating frame can hold it. The own
+  row ``ref_wake_lead`` holds the slowest settling to 538 ns at every corner.
+- A lead of about 23 clocks would have put ``wakeup`` near half its limit, but it would leave tap 3
+  unsettled at the strobe at slow_cold. We kept the margin on the slowest tap, so ``wakeup`` now reads
+  about 710 ns rather than 500 ns.
