@@ -25,7 +25,7 @@ without changing the stored codes.
 | block | file | ports | design |
 |---|---|---|---|
 | atten_bank | `cells/atten_bank.spice`, drawn by `layout/atten_bank.tcl` | att, sel15, sel20, sel25, sel30, att_rst, vdd, vss | 145 cap_cmim units of 0.5 pF as separate instances (base group of 41, groups of 25, 26, 26 and 27) about a common centroid, ringed by dummies, bottom-plate NMOS switches grounded in every reset, reset NMOS on att |
-| ref_string | `cells/ref_string.spice`, written by `scripts/ref_string_netlist.py` | vref, vth, trim_sel[6:0], ref_en, vdd, vss | rppd string on vref with taps 3 to 91 (0.604 to 0.956 V), decoded 4:1 leaves and a transmission-gate tree, 1.5 pF cmim hold capacitor, bottom switch for power-down |
+| ref_string | `cells/ref_string.spice` | vref, vth, trim_sel[6:0], ref_en, vdd, vss | rppd string on vref with taps 3 to 91 (0.604 to 0.956 V) in unit segments, decoded 4:1 leaves and a transmission-gate tree level by level, 1.5 pF cmim hold capacitor, bottom switch for power-down |
 | comparator | `cells/comparator.spice`, drawn by `layout/comparator.tcl` | inp, inn, strobe, dec, valid, vdd, vss | single-clock-phase dual-tail dynamic comparator, NMOS input pair as a common-centroid quad, kickback compensation from the strobe edge, SR latch, `valid` when the latch outputs differ |
 | delay_line | `cells/delay_line.spice` | stop, run, fine_sel[1:0], delay_en, delay_trim[3:0], clk, late, chg, vdd, vss | current-starved stages on 20 fF cmim whose currents come from rppd branches, 4-bit trim of those resistors, a kit flop that samples tap 4 one clock after `stop` (`late`), 4:1 transmission-gate mux, `chg = run & !tap` |
 | ampcal_ctrl | `rtl/ampcal_ctrl.sv`, `rtl/ampcal_pkg.sv` | clk, rst_n, trim[5:0], level[2:0], tx_req, dec, valid, late; run, stop, fine_sel, sel15..sel30, att_rst, strobe, trim_sel, ref_en, dump, busy, cal_done, range_err, drift_hi, drift_lo, delay_en, delay_trim | settle frame with the delay trim search, 8-bit search with the coarse bound on charge times, 30 V charge window 12 clocks later, five code registers, synchronised requests, operating frames with the threshold alternation |
