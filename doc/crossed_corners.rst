@@ -54,9 +54,16 @@ extracted from their layouts and the other blocks from their schematics.
 Results
 -------
 
-All figures come from one run of ``make crossed`` on the commit that added this note. Every block
-worked at every corner, and no figure missed the row it stands for, so nothing was mended and no case
-was added to ``signoff/pending``.
+The delay line, comparator and bank columns come from one run of ``make crossed`` on the commit that
+added this note. The string's columns come from a later run of its bench alone on commit f0593b9, with
+the string written by hand::
+
+    signoff sim bench/crossed.toml ref_taps --corner ff_hot_low,ss_hot,ff_cold,sf_low,sf_high,fs_low,fs_high,ss_fast_passives,ff_slow_passives -j 2 --out build/crossed
+
+They equal those of the first run at the precision shown, except tap 52 at ss_hot (0.799349 V), which
+the first table had rounded up to 0.7994 V from the five digits of the summary line. Every block worked
+at every corner, and no figure missed the row it stands for, so nothing was mended and no case was
+added to ``signoff/pending``.
 
 .. list-table:: Shortest bench of each block at the crossed corners
    :header-rows: 1
@@ -86,7 +93,7 @@ was added to ``signoff/pending``.
      - 5.09
      - 4.89
      - 14.6
-     - 0.6043, 0.7994, 0.9546
+     - 0.6043, 0.7993, 0.9546
      - 16.0
      - 3.7
      - 333, 321

@@ -198,6 +198,106 @@ tt, slow_cold and fast_hot, and settling from either rail got shorter.
 - PMOS-only switches for the upper taps were tried and dropped. They settled about 23 ns slower at
   code 64 for little further gain.
 
+Reference string written by hand
+--------------------------------
+
+``cells/ref_string.spice`` is written by hand as a hierarchy of subcircuits: the string unit with its
+tap wire (``ref_unit``), the transmission gate (``ref_tgate``), the decoded 4:1 leaf (``ref_leaf``)
+and one subcircuit for each of tree levels 2 to 5 (``ref_level2`` to ``ref_level5``), with small gates
+for the decoder and the enable (``ref_inv``, ``ref_nor2``, ``ref_nand2``). Flattened to kit devices by
+a script outside the project and compared with the generated netlist of commit 6967399 device by
+device, it has the same 608 elements (160 NMOS, 159 PMOS, 129 rppd, one cmim and 159 wire
+capacitors) with the same sizes, junction areas and nets, each a separate instance, with the
+devices of each kind and the nets in the same order.
+
+``bench/ref_taps.sp`` gave the same figures before and after. Both runs used
+``signoff sim locked.toml ref_taps --corner tt,slow_cold,fast_hot -j 2``, where ``locked.toml`` is a
+private copy of ``bench/crossed.toml`` with the three corners of ``signoff/ampcal.limits.toml``, run
+from the root of the tree at commit 6967399 (before) and at commit f0593b9 (after).
+
+.. list-table:: ``ref_taps`` with the generated and the hand-written netlist
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Tap 3 (V)
+     - Tap 52 (V)
+     - Tap 91 (V)
+     - On (uA)
+     - Off (nA)
+     - Settling from 0 V (ns)
+     - Settling from 1 V (ns)
+   * - tt
+     - generated
+     - 0.604011
+     - 0.799117
+     - 0.954420
+     - 17.40
+     - 7.124
+     - 269.4
+     - 277.9
+   * - tt
+     - by hand
+     - 0.604011
+     - 0.799117
+     - 0.954420
+     - 17.40
+     - 7.124
+     - 269.4
+     - 277.9
+   * - slow_cold
+     - generated
+     - 0.604200
+     - 0.799287
+     - 0.954561
+     - 16.04
+     - 0.925
+     - 346.3
+     - 321.4
+   * - slow_cold
+     - by hand
+     - 0.604200
+     - 0.799287
+     - 0.954561
+     - 16.04
+     - 0.925
+     - 346.3
+     - 321.4
+   * - fast_hot
+     - generated
+     - 0.604020
+     - 0.799029
+     - 0.954273
+     - 19.01
+     - 122.4
+     - 224.8
+     - 238.9
+   * - fast_hot
+     - by hand
+     - 0.604020
+     - 0.799029
+     - 0.954273
+     - 19.01
+     - 122.4
+     - 224.8
+     - 238.9
+
+The logs agree to the last printed digit, except the off current at slow_cold (0.924817 and
+0.924816 nA). The planted fault ``tests/faults/string_switch_phase.patch`` was rewritten for the new
+file. In a copy of commit f0593b9 it applied with ``patch -p1``, and the same ``ref_taps`` run read an
+off current of 17405, 16041 and 19095 nA at tt, slow_cold and fast_hot, with the string's whole current
+flowing in power-down. Its own row, ``average_current``, was not run by hand.
+
+- The first hand-written version read 2.886 nA of off current at slow_cold, every other figure being
+  the same. It placed the four NOR gates of the leaf decoder ahead of their inverters.
+- Cause: ngspice reports the power-down operating point as singular (``check node xlow.low6``), and
+  its solution depends on the order of the deck. That order left the string's bottom at 0.99590 V
+  instead of 0.99999 V, and at slow_cold the string had not recovered by the window of 100 to 190 ns.
+  A hand run of the same deck with ``ref_en`` held low read 2.93 nA in that window and 0.925 nA from
+  0.9 us on, in either order.
+- Fix: each NOR gate is followed by its inverter, as in the generated netlist, which gives back every
+  figure. The off current of ``ref_taps`` at slow_cold still rests on the operating point.
+
 Extracted load on att
 ---------------------
 
