@@ -298,6 +298,12 @@ flowing in power-down. Its own row, ``average_current``, was not run by hand.
 - Fix: each NOR gate is followed by its inverter, as in the generated netlist, which gives back every
   figure. The off current of ``ref_taps`` at slow_cold still rests on the operating point.
 
+``ref_taps`` times the settling at code 52 only, and code 3 at the bottom of the range settles slower.
+The run decks of ``ref_taps`` at slow_cold (above) and at the crossed corners ss_hot and
+ff_slow_passives (Crossed corners, Results), run by hand with ngspice with the code held at 3 from the
+start, settled in 465 ns from 0 V and 530 ns from 1 V at slow_cold, 383 and 443 ns at ss_hot, and 320
+and 382 ns at ff_slow_passives. Code 91 took 84 and 158 ns at slow_cold.
+
 Extracted load on att
 ---------------------
 
