@@ -298,11 +298,8 @@ flowing in power-down. Its own row, ``average_current``, was not run by hand.
 - Fix: each NOR gate is followed by its inverter, as in the generated netlist, which gives back every
   figure. The off current of ``ref_taps`` at slow_cold still rests on the operating point.
 
-``ref_taps`` times the settling at code 52 only, and code 3 at the bottom of the range settles slower.
-The run decks of ``ref_taps`` at slow_cold (above) and at the crossed corners ss_hot and
-ff_slow_passives (Crossed corners, Results), run by hand with ngspice with the code held at 3 from the
-start, settled in 465 ns from 0 V and 530 ns from 1 V at slow_cold, 383 and 443 ns at ss_hot, and 320
-and 382 ns at ff_slow_passives. Code 91 took 84 and 158 ns at slow_cold.
+``ref_taps`` times the settling at code 52 only. Code 3 at the bottom of the range settles slower,
+which sets the reference's lead (note Reference lead and the lowest tap).
 
 Extracted load on att
 ---------------------
@@ -493,7 +490,8 @@ bottom of the selectable range, and the transmission gates are weakest near mid-
 - ``bench/ref_wake.sp`` wakes six strings at once, at taps 3, 52 and 91, each from a hold at 0 V and at
   1.0 V, and prints the last entry into the 0.3 mV band. It ran by ``signoff sim`` at the three locked
   corners (a private copy of ``bench/crossed.toml`` with those corners) and at the nine crossed corners
-  (``bench/crossed.toml``), on the netlist of commit 5e0f455.
+  (``bench/crossed.toml``), on the generated netlist of commit 5e0f455. With the hand-written netlist,
+  ``signoff sim signoff/ampcal.toml ref_wake --corner slow_cold`` read the same 529.75 ns.
 - Tap 3 from 1.0 V is the slowest everywhere: 344.8 ns at tt, 529.8 ns at slow_cold, 294.8 ns at
   fast_hot, and 300.8 to 443.5 ns at the crossed corners (ss_hot the slowest). Tap 52 took at most
   346.6 ns (slow_cold, from 0 V) and tap 91 at most 158.7 ns.
