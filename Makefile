@@ -9,7 +9,8 @@ JOBS ?= $(shell nproc)
 RTL := rtl/ampcal_ctrl.sv
 COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv bench/cal30_frames.sv bench/ctrl_preset.sv bench/ctrl_skip_settle.sv $(RTL)
 
-.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners model-sweep flow logic clean
+.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners model-sweep flow logic \
+  rate clean
 
 all: setup rtl calibration plots
 
@@ -50,6 +51,11 @@ reset-run:
 weak-30v: rtl
 	mkdir -p build/run
 	$(PYTHON) scripts/weak_30v.py | tee build/run/weak_30v.txt
+
+# Time points and seconds of a 1.2 us whole-circuit run from reset at tt, outside CI
+rate:
+	mkdir -p build/run
+	$(PYTHON) scripts/rate.py | tee build/run/rate.txt
 
 # Each block's shortest bench at the crossed corners, outside CI
 CROSSED := ff_hot_low,ss_hot,ff_cold,sf_low,sf_high,fs_low,fs_high,ss_fast_passives,ff_slow_passives
