@@ -10,7 +10,7 @@ RTL := rtl/ampcal_ctrl.sv
 COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv bench/cal30_frames.sv bench/ctrl_preset.sv bench/ctrl_skip_settle.sv $(RTL)
 
 .PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners model-sweep flow logic \
-  rate clean
+  rate accuracy-check clean
 
 all: setup rtl calibration plots
 
@@ -56,6 +56,11 @@ weak-30v: rtl
 rate:
 	mkdir -p build/run
 	$(PYTHON) scripts/rate.py | tee build/run/rate.txt
+
+# The 30 V search at tt with the whole-circuit solver options and with ngspice's default charge tolerance
+accuracy-check:
+	mkdir -p build/run
+	$(PYTHON) scripts/accuracy_check.py | tee build/run/accuracy_check.txt
 
 # Each block's shortest bench at the crossed corners, outside CI
 CROSSED := ff_hot_low,ss_hot,ff_cold,sf_low,sf_high,fs_low,fs_high,ss_fast_passives,ff_slow_passives
