@@ -375,3 +375,125 @@ block run with a singular matrix and "Timestep too small".
   dummies inside the array, away from the ring, leave their top plates floating.
 - Fix: the fault marks the seven units as base units instead, which is a miscount of the groups with no
   floating net. A crash is no catch, so the fault has to move the figure.
+
+Whole-circuit rate
+------------------
+
+``make rate`` (``scripts/rate.py``) runs the first 1.2 us of the whole circuit from reset at tt with the
+hand header and every block from its schematic, which covers the settle frame's first two delay-trim
+trials. It prints the accepted and rejected time points and the analysis and load times of
+``rusage all``. On the tree of 6967399 the deck took 2181 accepted and 891 rejected points, and each
+trial cost about 900 of them: about 260 while ``stop`` rises and the line runs, about 300 after the
+strobe, and about 340 in the 20 ns after ``stop`` and the strobe fall.
+
+- What limited the step: no single node. Inside a burst the step follows whichever node is switching
+  at the time, in turn the kit buffers behind the bridges, the starved stage nodes as they leave or
+  reach a rail, the pickoff inverters and the mux, the kit flop's internal nodes, and the buffers of
+  ``dec``, ``valid`` and ``late``, whose outputs drive only a bridge (steps down to 3 ps). Each of these
+  nodes holds less than ngspice's chgtol of 10 fC, so its truncation error is held to reltol times
+  chgtol, 1e-18 C a step, whatever the node's size. An edge then costs 15 to 30 points however fast it
+  is, and the count follows the number of edges that happen one after another. This was found by
+  writing every node at every accepted point of the deck and estimating each node's allowed step from
+  its third divided difference.
+- Circuit changes tried first, each on a scratch copy of the deck (accepted points of 2181): the kit
+  flop removed, 2068; the comparator removed, 1977; the pickoffs, the mux and the flop removed, 1896;
+  the whole delay line removed, 1130; 5 fF on the three return buffers' outputs and 2 fF on the flop's
+  unused output, 2232; bridge edges of 500 ps instead of 50 ps, 2177; the return buffers replaced by a
+  2 fF gate load (with the fix below), 990 against 1003. None of the changes that keep the function
+  moved the count by more than 2%, so none was kept.
+- Fix: the whole-circuit runs set chgtol to 0.1 pC (``SOLVER`` in ``scripts/simulate.py``), which gives
+  a small node the same floor as ngspice's default reltol of 1e-3 does. Every node that holds a decided
+  voltage stays on the relative tolerance of 1e-4: att (20 pF and more), vth on its 1.5 pF hold
+  capacitor (0.9 pC at tap 3) and the pulser. The block benches keep their own settings.
+- A chgtol of 0.2 pC took 777 points on the same deck, but its ``make accuracy-check`` run stopped the
+  30 V search with "Timestep too small" at 7.28 us, in the bench pulser's high-side diode (``dhigh``)
+  at the start of the third frame's transfer. The cause was not isolated. A wider logistic in the bench
+  switch, tried on the same deck, let the off switch conduct (1/403 of its on conductance) and turned
+  the second frame's decision, so it was dropped. The option stays at 0.1 pC.
+
+The before and after trees were run side by side, at the same time, on the same machine (``make rate``
+on a copy of 6967399 and on the tree of 3c0f3d1). The machine was shared with other runs, so only
+figures from one side-by-side pair compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Accepted points
+     - Rejected points
+     - Analysis time (s)
+     - Load time (s)
+   * - 6967399
+     - 2181
+     - 891
+     - 61.45
+     - 52.78
+   * - 3c0f3d1, chgtol 0.1 pC
+     - 1003
+     - 363
+     - 31.52
+     - 27.38
+
+``make accuracy-check`` (``scripts/accuracy_check.py``) ran the 30 V search at tt (trim search, then
+nine frames after the settle frame) with ngspice's default chgtol and with 0.1 pC side by side, on the
+tree of 3c0f3d1. Both found trim 33 with the same six trials, and every frame fired the same code with
+the same decision. The largest difference in held voltage was 1.38 mV, within the check's 2 mV. The
+reference took 15.3 minutes and the candidate 8.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Code
+     - Decision
+     - Held, default (V)
+     - Held, 0.1 pC (V)
+   * - 1
+     - 128
+     - below
+     - 29.6868
+     - 29.6866
+   * - 2
+     - 192
+     - above
+     - 36.8596
+     - 36.8604
+   * - 3
+     - 160
+     - above
+     - 33.5056
+     - 33.5065
+   * - 4
+     - 144
+     - above
+     - 31.6200
+     - 31.6197
+   * - 5
+     - 136
+     - above
+     - 30.6608
+     - 30.6607
+   * - 6
+     - 132
+     - above
+     - 30.1776
+     - 30.1783
+   * - 7
+     - 130
+     - below
+     - 29.8995
+     - 29.9002
+   * - 8
+     - 131
+     - below
+     - 30.0158
+     - 30.0172
+   * - 9
+     - 131
+     - below
+     - 30.0159
+     - 30.0167
+
+The goal of twice the rate was not reached on the deck of ``make rate`` (1.95 times). The block
+benches ``delay_taps`` and ``delay_wake`` were not rerun, because no netlist changed and they do not use
+the whole circuit's solver options.

@@ -120,6 +120,8 @@ test. These targets run outside CI, and their last results are in the documents:
 | `make crossed` | each block's shortest bench at nine crossed corners | `doc/crossed_corners.rst` |
 | `make offset-corners` | the offset sigma at slow_cold and fast_hot, and at tap 91 (0.956 V) at slow_cold | `doc/design_notes.rst` |
 | `make model-sweep` | the model with battery in 0.1 V steps and L and C0 in 5% steps at every corner | `doc/datasheet.rst` |
+| `make rate` | 1.2 us of the whole circuit from reset at tt, with the time points and seconds of `rusage all` | `doc/design_notes.rst` |
+| `make accuracy-check` | the 30 V search at tt with the whole-circuit solver options and with ngspice's default chgtol | `doc/design_notes.rst` |
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` runs it whole
 on `signoff/ampcal.toml` (the whole circuit, kind models) and, beside it, on `signoff/ampcal_core.toml`
@@ -153,18 +155,21 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 
 ## Simulation rate and CI time
 
-The whole circuit (every analog block on transistors, the logic in Icarus) simulates at about 2.1 us of
-circuit time per minute of one core when ten runs share the eight cores, and about 3 us a minute
-alone. In the CI run of 4576baf the 20.1 us of the 30 V search took 555 to 572 s at each corner (728
-to 740 s in the run of fb58c5b, with hand runs beside it), and in the run of fb58c5b the 104 us of
-`startup` took 37 minutes after its 6.5-minute trim search. The first cut ran at 3.7 us a
-minute. The new delay line's starved stages and its flop cost about a third more time points and a
-third more device load, and the reduced reference string took back about a fifth (design notes).
-`startup` (trim search, settle frame, 40 search frames, four operating pulses 5 us apart) is the
-longest bench, 40.7 minutes in the CI run of 85e1b01. That run also took the model bench (10.5 to 11.5
-minutes a corner), `calibrate` with the model's block runs (21 minutes a corner), the flow and the
-three planted faults of the whole circuit (1020 s after the rows), so CI took 3482 s (58 minutes) on
-eight cores against an aim of 30. This stands in `signoff/pending` as `ci_time`.
+Inside each use of the delay line the time step is set by ngspice's charge floor on the small
+switching nodes, not by one node (design notes). The whole-circuit runs therefore set chgtol to
+0.1 pC. The 1.2 us deck of `make rate` (reset at tt, hand header, the settle frame's first two trim
+trials) took 1003 accepted and 363 rejected time points and 31.5 s of analysis on the tree of 3c0f3d1,
+against 2181, 891 and 61.5 s for the tree of 6967399 run beside it on the same machine, so the rate is
+1.95 times the old one.
+`make accuracy-check` runs the 30 V search at tt with and without the option, and its result is in the
+design notes.
+
+The CI figures are from the run of 85e1b01, before the change. There `startup` (trim search, settle
+frame, 40 search frames, four operating pulses 5 us apart) was the longest bench at 40.7 minutes. The
+run also took the model bench (10.5 to 11.5 minutes a corner), `calibrate` with the model's block runs
+(21 minutes a corner), the flow and the three planted faults of the whole circuit (1020 s after the
+rows), so CI took 3482 s (58 minutes) on eight cores against an aim of 30. This stands in
+`signoff/pending` as `ci_time`.
 
 ## Notes on the benches
 
