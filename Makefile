@@ -57,7 +57,7 @@ rate:
 	mkdir -p build/run
 	$(PYTHON) scripts/rate.py | tee build/run/rate.txt
 
-# The 30 V search at tt with the whole-circuit solver options and with ngspice's default charge tolerance
+# The 30 V search at tt with the whole-circuit solver options and with chgtol at 0.1 pC
 accuracy-check:
 	mkdir -p build/run
 	$(PYTHON) scripts/accuracy_check.py | tee build/run/accuracy_check.txt

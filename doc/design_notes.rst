@@ -401,15 +401,15 @@ strobe, and about 340 in the 20 ns after ``stop`` and the strobe fall.
   unused output, 2232; bridge edges of 500 ps instead of 50 ps, 2177; the return buffers replaced by a
   2 fF gate load (with the fix below), 990 against 1003. None of the changes that keep the function
   moved the count by more than 2%, so none was kept.
-- Fix: the whole-circuit runs set chgtol to 0.1 pC (``SOLVER`` in ``scripts/simulate.py``), which gives
-  a small node the same floor as ngspice's default reltol of 1e-3 does. Every node that holds a decided
+- Attempted fix: chgtol at 0.1 pC in the whole-circuit runs (commit 3c0f3d1), which gives a small
+  node the same floor as ngspice's default reltol of 1e-3 does. Every node that holds a decided
   voltage stays on the relative tolerance of 1e-4: att (20 pF and more), vth on its 1.5 pF hold
   capacitor (0.9 pC at tap 3) and the pulser. The block benches keep their own settings.
 - A chgtol of 0.2 pC took 777 points on the same deck, but its ``make accuracy-check`` run stopped the
   30 V search with "Timestep too small" at 7.28 us, in the bench pulser's high-side diode (``dhigh``)
   at the start of the third frame's transfer. The cause was not isolated. A wider logistic in the bench
   switch, tried on the same deck, let the off switch conduct (1/403 of its on conductance) and turned
-  the second frame's decision, so it was dropped. The option stays at 0.1 pC.
+  the second frame's decision, so it was dropped.
 
 The before and after trees were run side by side, at the same time, on the same machine (``make rate``
 on a copy of 6967399 and on the tree of 3c0f3d1). The machine was shared with other runs, so only
@@ -494,6 +494,14 @@ reference took 15.3 minutes and the candidate 8.5.
      - 30.0159
      - 30.0167
 
-The goal of twice the rate was not reached on the deck of ``make rate`` (1.95 times). The block
-benches ``delay_taps`` and ``delay_wake`` were not rerun, because no netlist changed and they do not use
-the whole circuit's solver options.
+- Startup stopped with the option. A hand run of ``startup`` at tt on 3c0f3d1 (``python3
+  scripts/startup.py``) ran the trim search, the settle frame, the 40 search frames and three of the
+  four operating pulses in 29.2 minutes, about 3.3 us of circuit time a minute on a shared machine, and
+  then stopped with "Timestep too small" at 100.57 us, in the bench pulser's body diode (``dlow``),
+  during the 30 V pulse at 3.0 V. The cause was not isolated. It is the third stop in the bench
+  pulser's diodes (notes above), so the bench core needs better-behaved equations first.
+- The whole-circuit runs therefore keep ngspice's default chgtol, and ``make accuracy-check`` keeps the
+  comparison with 0.1 pC for the next attempt. The goal of twice the rate is not met. The best figure
+  was 1.95 times on the deck of ``make rate``, with the option that startup did not survive. The block
+  benches ``delay_taps`` and ``delay_wake`` were not rerun, because no netlist changed and they do not
+  use the whole circuit's solver options.

@@ -130,12 +130,7 @@ def run(setting, name, deck, minutes=30):
 # The operating point of the whole circuit failed at slow_cold, gmin and source stepping included.
 # A 100 Gohm shunt on every node settles it (1 Tohm did not at the trim search, 10 Gohm did). It adds
 # about 10 pA a node, which the idle current of the current bench includes.
-# A charge below chgtol is held to reltol * chgtol a step, six electrons at the default of 10 fC, and
-# that set the step on every switching gate and delay stage. At 0.1 pC every node that holds a decided
-# voltage (att, vth on its 1.5 pF, the pulser) keeps its relative tolerance. make accuracy-check
-# compares the 30 V search against the default.
-SOLVER = ["option klu", "option rshunt=1e11", "option chgtol=1e-13"]
-REFERENCE_SOLVER = ["option klu", "option rshunt=1e11"]
+SOLVER = ["option klu", "option rshunt=1e11"]
 
 
 def traces_control(stop_s, table, step_s=1e-9, extra=()):

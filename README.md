@@ -156,13 +156,13 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 ## Simulation rate and CI time
 
 Inside each use of the delay line the time step is set by ngspice's charge floor on the small
-switching nodes, not by one node (design notes). The whole-circuit runs therefore set chgtol to
-0.1 pC. The 1.2 us deck of `make rate` (reset at tt, hand header, the settle frame's first two trim
-trials) took 1003 accepted and 363 rejected time points and 31.5 s of analysis on the tree of 3c0f3d1,
-against 2181, 891 and 61.5 s for the tree of 6967399 run beside it on the same machine, so the rate is
-1.95 times the old one.
-`make accuracy-check` runs the 30 V search at tt with and without the option, and its result is in the
-design notes.
+switching nodes, not by one node (design notes). With chgtol at 0.1 pC the 1.2 us deck of `make rate`
+(reset at tt, hand header, the settle frame's first two trim trials) took 1003 accepted and 363
+rejected time points and 31.5 s of analysis on the tree of 3c0f3d1, against 2181, 891 and 61.5 s for
+the tree of 6967399 run beside it on the same machine, and the 30 V search of `make accuracy-check`
+kept every code within 1.4 mV. A hand run of `startup` with the option stopped in the bench pulser's
+body diode at 100.57 us, so the whole-circuit runs keep the default, and the rate is still that of the
+CI run below.
 
 The CI figures are from the run of 85e1b01, before the change. There `startup` (trim search, settle
 frame, 40 search frames, four operating pulses 5 us apart) was the longest bench at 40.7 minutes. The
