@@ -399,7 +399,7 @@ strobe, and about 340 in the 20 ns after ``stop`` and the strobe fall.
   flop removed, 2068; the comparator removed, 1977; the pickoffs, the mux and the flop removed, 1896;
   the whole delay line removed, 1130; 5 fF on the three return buffers' outputs and 2 fF on the flop's
   unused output, 2232; bridge edges of 500 ps instead of 50 ps, 2177; the return buffers replaced by a
-  2 fF gate load (with the fix below), 990 against 1003. None of the changes that keep the function
+  2 fF gate load (both with chgtol at 0.1 pC), 990 against 1003. None of the changes that keep the function
   moved the count by more than 2%, so none was kept.
 - Attempted fix: chgtol at 0.1 pC in the whole-circuit runs (commit 3c0f3d1), which gives a small
   node the same floor as ngspice's default reltol of 1e-3 does. Every node that holds a decided
