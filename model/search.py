@@ -16,18 +16,21 @@ class ParameterError(ValueError):
     """A model parameter is missing, garbled or out of its range."""
 
 
-def package_constants(path=PACKAGE):
-    """The integer localparams of the logic's package, which the model counts frames and clocks by."""
+def package_constants(path=PACKAGE, error=ParameterError):
+    """The integer localparams of the logic's package, which the model and the benches count frames and clocks by.
+
+    The benches pass their own error type.
+    """
     try:
         text = Path(path).read_text()
-    except OSError as error:
-        raise ParameterError(f"can't read {path}: {error}") from None
+    except OSError as reason:
+        raise error(f"can't read {path}: {reason}") from None
     found = {name: int(value) for name, value in re.findall(r"(?m)^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
-    for name in ("FRAME_CLOCKS", "SETTLE_FRAMES", "SEARCH_FRAMES", "WINDOW30_START"):
-        if name not in found:
-            raise ParameterError(f"{path} lacks {name}")
+    missing = [name for name in ("FRAME_CLOCKS", "SETTLE_FRAMES", "SEARCH_FRAMES", "WINDOW30_START") if name not in found]
+    if missing:
+        raise error(f"{path} lacks {', '.join(missing)}")
     if found["SEARCH_FRAMES"] != LEVELS * CODE_BITS:
-        raise ParameterError(f"{found['SEARCH_FRAMES']} search frames for {LEVELS} levels of {CODE_BITS} trials")
+        raise error(f"{found['SEARCH_FRAMES']} search frames for {LEVELS} levels of {CODE_BITS} trials")
     return found
 
 

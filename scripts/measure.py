@@ -1,10 +1,12 @@
 import dataclasses
-import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "ampcal_pkg.sv"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.search import package_constants  # noqa: E402
+
 CLOCK_PERIOD = 20e-9
 LEVEL_VOLTS = (10.0, 15.0, 20.0, 25.0, 30.0)
 WINDOW_UP = 8
@@ -14,20 +16,6 @@ TRIM_STEP = 0.005
 
 class MeasureError(ValueError):
     """The waveforms do not hold what the measurement needs."""
-
-
-def package_constants(path=PACKAGE):
-    """The integer localparams of the logic's package, so benches count frames as the logic does."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    found = dict(re.findall(r"(?m)^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text))
-    needed = ("FRAME_CLOCKS", "SETTLE_FRAMES", "SEARCH_FRAMES", "WINDOW30_START")
-    missing = [name for name in needed if name not in found]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    return {name: int(value) for name, value in found.items()}
 
 
 @dataclasses.dataclass
@@ -88,7 +76,7 @@ def frames(table, vdd, window30=None):
         if name not in table:
             raise MeasureError(f"the waveforms lack {name}")
     if window30 is None:
-        window30 = package_constants()["WINDOW30_START"]
+        window30 = package_constants(error=MeasureError)["WINDOW30_START"]
     time, half = table["time"], vdd / 2
     runs, stops = crossings(time, table["run"], half), crossings(time, table["stop"], half)
     found = []

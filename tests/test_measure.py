@@ -138,18 +138,18 @@ def test_package_constants_are_read(tmp_path):
     path = tmp_path / "pkg.sv"
     path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;  // 2 us\n  localparam int SETTLE_FRAMES = 1;\n"
                     "  localparam int SEARCH_FRAMES = 40;\n  localparam int WINDOW30_START = 12;\nendpackage\n")
-    assert measure.package_constants(path) == {"FRAME_CLOCKS": 100, "SETTLE_FRAMES": 1, "SEARCH_FRAMES": 40,
-                                               "WINDOW30_START": 12}
+    assert measure.package_constants(path, measure.MeasureError) == {"FRAME_CLOCKS": 100, "SETTLE_FRAMES": 1,
+                                                                     "SEARCH_FRAMES": 40, "WINDOW30_START": 12}
     assert measure.package_constants()["FRAME_CLOCKS"] == 100
 
 
 def test_package_without_a_constant_fails(tmp_path):
     path = tmp_path / "pkg.sv"
     path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;\n  localparam int SEARCH_FRAMES = forty;\nendpackage\n")
+    with pytest.raises(measure.MeasureError, match="SETTLE_FRAMES, SEARCH_FRAMES, WINDOW30_START"):
+        measure.package_constants(path, measure.MeasureError)
     with pytest.raises(measure.MeasureError):
-        measure.package_constants(path)
-    with pytest.raises(measure.MeasureError):
-        measure.package_constants(tmp_path / "missing.sv")
+        measure.package_constants(tmp_path / "missing.sv", measure.MeasureError)
 
 
 def test_garbled_table_fails(tmp_path):

@@ -143,6 +143,16 @@ def test_garbled_bench_model_fails(tmp_path):
         plant.bench_models(tmp_path / "missing.spice")
 
 
+def test_package_errors_are_the_model_errors(tmp_path):
+    path = tmp_path / "pkg.sv"
+    path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;\n  localparam int SETTLE_FRAMES = 1;\n"
+                    "  localparam int SEARCH_FRAMES = 32;\n  localparam int WINDOW30_START = 12;\nendpackage\n")
+    with pytest.raises(search.ParameterError, match="32 search frames"):
+        search.package_constants(path)
+    with pytest.raises(search.ParameterError):
+        search.package_constants(tmp_path / "missing.sv")
+
+
 def test_tap_outside_the_string_fails():
     with pytest.raises(search.ParameterError):
         plant.tap_volts(plant.design_parameters()["tap_v"], 95)
