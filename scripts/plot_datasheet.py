@@ -107,11 +107,15 @@ def levels_error(out, picture):
     save(figure, picture)
 
 
+def model_blocks(out):
+    """The block parameters of the model bench at each corner, in the order of CORNERS."""
+    return [(corner, load_json(run_folder(out, "model", corner) / "block_parameters.json")) for corner in CORNERS]
+
+
 # COMPARATOR OFFSET
 def offset_histogram(out, picture):
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
-    for corner in CORNERS:
-        parameters = load_json(run_folder(out, "model", corner) / "block_parameters.json")
+    for corner, parameters in model_blocks(out):
         samples = parameters.get("offset_samples_mv")
         if not samples:
             raise PlotError(f"the {corner} model run kept no offset samples")
@@ -126,8 +130,7 @@ def offset_histogram(out, picture):
 # DELAY STEPS
 def delay_steps(out, picture):
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
-    for corner in CORNERS:
-        parameters = load_json(run_folder(out, "model", corner) / "block_parameters.json")
+    for corner, parameters in model_blocks(out):
         delays = np.asarray(parameters["tap_delay_ns"])
         steps = [*np.diff(delays), 20.0 - (delays[3] - delays[0])]
         axes.plot(range(1, 5), steps, "o-", color=COLOURS[corner], label=f"{corner}, trim {parameters['delay_trim']}")
