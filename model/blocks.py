@@ -48,6 +48,7 @@ MODEL_LIB = re.compile(r"(?im)^(\.lib\s+\S*?(corner(?:MOSlv|MOShv|RES|CAP|HBT))\
 SECTION_PREFIX = {"cornerMOSlv": "mos_", "cornerMOShv": "mos_", "cornerRES": "res_", "cornerCAP": "cap_", "cornerHBT": "hbt_"}
 NEEDED_LIBS = ("cornerMOSlv", "cornerRES", "cornerCAP")
 SEED_OPTION = re.compile(r"(?im)^(\.options?\b.*?)\bseed\s*=\s*\w+")
+PARAM_LINE = re.compile(r"(?im)^\s*\.param\s+(.*)$")
 
 STATIC_KEYS = ("corner", "vdd", "temp", "bank_ratio", "bank_ratio_trim", "bank_reset_offset_v", "bank_reset_offset_v_trim",
                "tap_v", "tap_v_trim", "offset_trim_mv", "noise_uv", "delay_trim", "tap_delay_ns", "run_delay_ns")
@@ -148,6 +149,27 @@ def mismatch_header(header, seed):
     if seeds:
         return SEED_OPTION.sub(rf"\g<1>seed={seed}", text)
     return text.rstrip("\n") + f"\n.option seed={seed}\n"
+
+
+def header_parameter(header, name):
+    """The value of a .param of the header, such as the battery that the bench models take; missing,
+    repeated with another value, or not a number is an error."""
+    values = set()
+    for line in PARAM_LINE.findall(header):
+        for key, text in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            if key.lower() == name.lower():
+                try:
+                    values.add(float(text))
+                except ValueError:
+                    raise ParameterError(f"the header sets {name} to {text!r}, not a number") from None
+    if not values:
+        raise ParameterError(f"the header sets no .param {name}")
+    if len(values) > 1:
+        raise ParameterError(f"the header sets {name} to {sorted(values)}")
+    value = values.pop()
+    if not math.isfinite(value):
+        raise ParameterError(f"the header sets {name} to {value}")
+    return value
 
 
 def trim_pins(code, prefix, supply):

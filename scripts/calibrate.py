@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -32,7 +31,7 @@ def model_code(setting):
     parameters.update(blocks.measure_offset(setting, plant.tap_volts(parameters["tap_v"], trim + search.TAP_BASE), 0))
     parameters.update(noise_uv=0.0, offset_sigma_mv=0.0)
     (setting.folder / "block_parameters.json").write_text(json.dumps(parameters, indent=1))
-    vbat = float(os.environ.get("SIGNOFF_VBAT", 3.6))
+    vbat = blocks.header_parameter(setting.header, "vbat")
     found = calibration.power_up(parameters, {"vbat": vbat}, trim)
     return trim, found.calibration.codes[search.TOP_LEVEL], found.searched_v[search.CODE_BITS - 1]
 

@@ -77,6 +77,20 @@ def test_seed_is_changed_on_option_lines_only():
     assert ".options reltol=1e-4 seed=4 method=gear reltol=1e-4" in lines
 
 
+# HEADER PARAMETERS
+
+def test_battery_is_read_from_either_header():
+    assert blocks.header_parameter(TOOL_HEADER + ".param vbat=4.2\n.param vref=1.0\n", "vbat") == 4.2
+    assert blocks.header_parameter(HAND_HEADER.replace(".temp 27", ".param vbat=3.0 vref=1.0\n.temp 27"), "vbat") == 3.0
+
+
+@pytest.mark.parametrize("lines", ["", ".param vbatt=3.6", "* .param vbat=3.6", ".param vbat={3.6*x}",
+                                   ".param vbat=3.6\n.param vbat=4.2"])
+def test_missing_or_garbled_battery_fails(lines):
+    with pytest.raises(ParameterError):
+        blocks.header_parameter(TOOL_HEADER + lines, "vbat")
+
+
 def test_quoted_library_path_is_understood():
     text = blocks.mismatch_header(HAND_HEADER.replace(f"{MODELS}/cornerRES.lib", f'"{MODELS}/cornerRES.lib"'), 2)
     assert f'.lib "{MODELS}/cornerRES.lib" res_typ_mismatch' in text.splitlines()
