@@ -76,6 +76,30 @@ def power_up(parameters, conditions, trim):
     return PowerUp(trim, calibration, held, searched)
 
 
+def frames_held(parameters, conditions, trim, codes, level=search.TOP_LEVEL):
+    """Held voltage of the given codes fired in consecutive search frames of one plant, after the settle frame."""
+    pulser = plant.Plant(parameters, conditions)
+    held = []
+    for frame, code in enumerate(codes):
+        pulser.fire(SETTLE_S + frame * FRAME_S, level, int(code), trim + search.TAP_BASE)
+        held.append(pulser.last["held_v"])
+    return held
+
+
+def worst_frame_difference(model_v, circuit_v):
+    """The model's held voltage minus the circuit's, of largest magnitude over the frames, and its frame (from 0)."""
+    if len(model_v) != len(circuit_v) or not len(model_v):
+        raise search.ParameterError(f"{len(model_v)} model frames against {len(circuit_v)} circuit frames")
+    try:
+        differences = np.asarray(model_v, dtype=float) - np.asarray(circuit_v, dtype=float)
+    except (TypeError, ValueError):
+        differences = None
+    if differences is None or not np.all(np.isfinite(differences)):
+        raise search.ParameterError(f"held voltages that are not numbers: {model_v}, {circuit_v}")
+    worst = int(np.argmax(np.abs(differences)))
+    return float(differences[worst]), worst
+
+
 def level_conditions(battery=BATTERY, scales=SCALES, top_scales=TOP_SCALES, offsets=OFFSET_SIGMAS):
     for vbat, l_scale, c0_scale, ctop_scale, sigmas in itertools.product(battery, scales, scales, top_scales, offsets):
         yield {"vbat": vbat, "l_scale": l_scale, "c0_scale": c0_scale, "ctop_scale": ctop_scale, "offset_sigmas": sigmas}

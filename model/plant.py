@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 from scipy.linalg import expm
 
 from model.search import CONSTANTS, LEVELS, ParameterError, charge_clocks, fine_tap
@@ -14,6 +15,13 @@ LEVEL_VOLTS = (10.0, 15.0, 20.0, 25.0, 30.0)
 NOMINAL_CELSIUS = 27.0
 DIODE_EG = 1.11  # SPICE defaults, which the bench's diode models keep
 DIODE_XTI = 3.0
+JUNCTION_VJ = 1.0
+JUNCTION_M = 0.5
+JUNCTION_FC = 0.5
+# The transfer hands lx over to the freewheel while the high-side diode still carries this current, so
+# that lx starts its ring from one diode drop above tx, as it does in the circuit.
+HANDOVER_A = 2e-3
+REST_A = 1e-6
 
 # FRAME CLOCKS
 # Counted from clock 0 of a frame, as the logic does: dump and att_rst fall one clock before run, the
@@ -80,6 +88,7 @@ def bench_models(path=PULSER):
         "cm": find(r"^cm\s+\S+\s+\S+\s+(\S+)", "motional capacitance"),
         "cpad": find(r"^cpad\s+\S+\s+\S+\s+(\S+)", "pad capacitance"),
         "high_diode": diode("dhv"),
+        "low_diode": diode("dbody"),
     }
 
 
@@ -155,13 +164,17 @@ class Plant:
         self.c0 = bench["c0"] * scale["c0_scale"]
         self.ctop = bench["ctop"] * scale["ctop_scale"]
         self.diode = bench["high_diode"]
+        self.body = bench["low_diode"]
         self.thermal_v = BOLTZMANN_Q * (273.15 + float(parameters.get("temp", 27.0)))
-        self.saturation = self._saturation_at(float(parameters.get("temp", 27.0)))
+        self.saturation = self._saturation_at(self.diode, float(parameters.get("temp", 27.0)))
+        self.body_saturation = self._saturation_at(self.body, float(parameters.get("temp", 27.0)))
         self.random = np.random.default_rng(int(self.conditions["seed"]))
         self.offset_v = 1e-3 * (parameters["offset_mv"] + self.conditions["offset_sigmas"] * parameters["offset_sigma_mv"])
         self.noise_v = 1e-6 * parameters["noise_uv"]
         self.state = np.zeros(3)  # v(tx), motional current, motional capacitor voltage
         self.time = 0.0
+        self.freewheel = 0.0  # inductor current out of lx through the low-side body diode
+        self.inductor_time = 0.0
         self.last = None
 
     # TRANSDUCER SIDE
@@ -194,14 +207,14 @@ class Plant:
         delays = self.blocks["tap_delay_ns"]
         return charge_clocks(level, code) * CLOCK_S + 1e-9 * (delays[fine_tap(code)] - self.blocks["run_delay_ns"])
 
-    def charged_current(self, seconds):
+    def charged_current(self, seconds, initial=0.0):
         bench = self.bench
         resistance = bench["rbat"] + bench["ron_charge"] + bench["rind"] + bench["ron_low"]
-        return self.conditions["vbat"] / resistance * (1 - np.exp(-seconds * resistance / self.lind))
+        final = self.conditions["vbat"] / resistance
+        return final + (initial - final) * np.exp(-seconds * resistance / self.lind)
 
-    def _saturation_at(self, celsius):
-        """The diode's saturation current at the bench's temperature, scaled as SPICE does (EG 1.11 eV, XTI 3)."""
-        diode = self.diode
+    def _saturation_at(self, diode, celsius):
+        """A diode's saturation current at the bench's temperature, scaled as SPICE does (EG 1.11 eV, XTI 3)."""
         ratio = (273.15 + celsius) / (273.15 + NOMINAL_CELSIUS)
         return diode["is"] * ratio ** (DIODE_XTI / diode["n"]) * np.exp(
             (ratio - 1) * DIODE_EG / (diode["n"] * self.thermal_v))
@@ -209,6 +222,81 @@ class Plant:
     def _diode_volts(self, current):
         diode = self.diode
         return diode["n"] * self.thermal_v * np.log1p(max(current, 0.0) / self.saturation) + diode["rs"] * current
+
+    # FREEWHEEL
+    def _depletion_c(self, diode, forward):
+        """SPICE depletion capacitance of a diode against its forward voltage (VJ 1 V, M 0.5, FC 0.5)."""
+        knee = JUNCTION_FC * JUNCTION_VJ
+        below = diode["cjo"] / np.sqrt(1 - np.minimum(forward, knee) / JUNCTION_VJ)
+        above = diode["cjo"] / (1 - JUNCTION_FC) ** (1 + JUNCTION_M) * (
+            1 - JUNCTION_FC * (1 + JUNCTION_M) + JUNCTION_M * forward / JUNCTION_VJ)
+        return np.where(forward < knee, below, above)
+
+    def _body_volts(self, current):
+        body = self.body
+        return body["n"] * self.thermal_v * np.log1p(np.maximum(current, 0.0) / self.body_saturation) + body["rs"] * current
+
+    def _ring(self, vtx):
+        """After the transfer lx rings down on its own capacitance until the low-side body diode clamps it.
+        Returns the inductor current then, flowing out of lx, and the seconds taken.
+
+        The current comes from the charge energy of lx between its start and the clamp, less the loop's
+        loss over the quarter period.
+        """
+        bench = self.bench
+        start = vtx + self._diode_volts(HANDOVER_A)
+        clamp = self._body_volts(start * np.sqrt(bench["clx"] / self.lind))
+        for _ in range(2):
+            volts = np.linspace(-clamp, start, 200)
+            capacitance = (bench["clx"] + self._depletion_c(self.body, -volts) + self._depletion_c(self.diode, volts - vtx))
+            energy = float(np.sum(np.diff(volts) * (capacitance * volts)[1:] + np.diff(volts) * (capacitance * volts)[:-1]) / 2)
+            average = 2 * energy / (start ** 2 - clamp ** 2)
+            quarter = np.pi / 2 * np.sqrt(self.lind * average)
+            loop = bench["ron_return"] + bench["rind"]
+            current = np.sqrt(energy / (self.lind / 2 + loop * quarter / 2))
+            clamp = float(self._body_volts(current))
+        return current, float(np.arccos(-clamp / start) * np.sqrt(self.lind * average))
+
+    def _clamped(self, current, seconds, dump):
+        """The inductor current, flowing out of lx, after the given seconds with lx clamped by the body diode.
+
+        The loop then has one diode drop across the inductor, and its capacitance is left out. While dump is
+        high the 200 ohm of lx carries part of the current, and once the diode stops the rest decays with L/R.
+        """
+        if current < REST_A or seconds <= 0:
+            return current if current >= REST_A else 0.0
+        bench = self.bench
+        loop = bench["ron_return"] + bench["rind"]
+        conductance = 1 / bench["ron_dump_lx"] if dump else 0.0
+        body = self.body
+        scale = body["n"] * self.thermal_v
+
+        # Diode current at the start: the current less what the dump carries at that drop.
+        diode = current
+        if conductance:
+            diode = brentq(lambda trial: trial + conductance * self._body_volts(trial) - current, 0.0, current,
+                           xtol=1e-18, rtol=1e-12)
+
+        # Time to fall to each diode current, integrated over a logarithmic grid.
+        grid = np.geomspace(diode, min(REST_A, diode / 2), 160)
+        drop = self._body_volts(grid)
+        total = grid + conductance * drop
+        slope = 1 + conductance * (scale / (grid + self.body_saturation) + body["rs"])
+        rate = self.lind * slope / (loop * total + drop)
+        elapsed = np.concatenate([[0.0], np.cumsum(-np.diff(grid) * (rate[1:] + rate[:-1]) / 2)])
+        if seconds <= elapsed[-1]:
+            return float(np.interp(seconds, elapsed, total))
+        if not dump:
+            return 0.0
+        return float(total[-1] * np.exp(-(seconds - elapsed[-1]) * (loop + bench["ron_dump_lx"]) / self.lind))
+
+    def _freewheel(self, until, dump):
+        """Advance the inductor's freewheel current to the given time."""
+        seconds = until - self.inductor_time
+        if seconds < 0:
+            raise ParameterError(f"a freewheel of {seconds * 1e9:.2f} ns")
+        self.freewheel = self._clamped(self.freewheel, seconds, dump)
+        self.inductor_time = until
 
     def _transfer(self, current, capacitance):
         """Resonant transfer through the high-side diode until its current ends; returns the seconds taken.
@@ -228,7 +316,7 @@ class Plant:
                     motional / bench["cm"]]
 
         def ended(_, y):
-            return y[0]
+            return y[0] - HANDOVER_A
         ended.terminal, ended.direction = True, -1
 
         span = 4 * np.pi * np.sqrt(self.lind * total)
@@ -257,9 +345,14 @@ class Plant:
         self._idle_until(run_s - CLOCK_S)
         released = self.state[0]
         charge = self.charge_seconds(level, code)
+        charge_s = run_s + self.blocks["run_delay_ns"] * 1e-9
+        self._freewheel(run_s - CLOCK_S, True)
+        self._freewheel(charge_s, False)
         self._free(CLOCK_S + self.blocks["run_delay_ns"] * 1e-9 + charge, capacitance, False)
-        transfer = self._transfer(self.charged_current(charge), capacitance)
-        hold = strobe_s - (run_s + self.blocks["run_delay_ns"] * 1e-9 + charge + transfer)
+        transfer = self._transfer(self.charged_current(charge, -self.freewheel), capacitance)
+        self.freewheel, ring = self._ring(self.state[0])
+        self.inductor_time = charge_s + charge + transfer + ring
+        hold = strobe_s - (charge_s + charge + transfer)
         self._free(hold, capacitance, False)
 
         held = float(self.state[0])
@@ -268,6 +361,7 @@ class Plant:
         noise = self.noise_v * self.random.standard_normal() if self.noise_v else 0.0
         dec = att - threshold > self.offset_v + noise
         self._free(stop_s + DUMP_AFTER_STOP * CLOCK_S - strobe_s, capacitance, False)
+        self._freewheel(stop_s + DUMP_AFTER_STOP * CLOCK_S, False)
         self.time = stop_s + DUMP_AFTER_STOP * CLOCK_S
         self.last = {"held_v": held, "att_v": att, "threshold_v": threshold, "charge_s": charge, "transfer_s": transfer}
         return bool(dec), True

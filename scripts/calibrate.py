@@ -21,8 +21,9 @@ def held_frames(setting, name, logic, trim, frames, overrides=()):
     return measure.frames(simulate.read_traces(setting.folder / f"{name}.txt"), setting.vdd)
 
 
-def model_code(setting):
-    """The model's trim and final 30 V code at this corner, from block simulations of the same netlist.
+def model_code(setting, searched):
+    """The model's trim and final 30 V code at this corner, from block simulations of the same netlist, and its
+    held voltage of the transistors' own frames, fired in the same order.
 
     The transistors' transient has no noise and no mismatch, so the model runs without both.
     """
@@ -33,7 +34,8 @@ def model_code(setting):
     (setting.folder / "block_parameters.json").write_text(json.dumps(parameters, indent=1))
     vbat = blocks.header_parameter(setting.header, "vbat")
     found = calibration.power_up(parameters, {"vbat": vbat}, trim)
-    return trim, found.calibration.codes[search.TOP_LEVEL], found.searched_v[search.CODE_BITS - 1]
+    held = calibration.frames_held(parameters, {"vbat": vbat}, trim, [frame.code for frame in searched])
+    return trim, found.calibration.codes[search.TOP_LEVEL], found.searched_v[search.CODE_BITS - 1], held
 
 
 def main():
@@ -62,11 +64,16 @@ def main():
     print(f"cal30_error_v = {ninth.held_v - 30.0:.4f}")
     print(f"alone_minus_ninth_v = {alone[0].held_v - ninth.held_v:.4f}")
 
-    model_trim, model_final, model_eighth_v = model_code(setting)
+    model_trim, model_final, model_eighth_v, model_frames = model_code(setting, searched)
     print(f"model_trim = {model_trim}")
     print(f"model_cal30_code = {model_final}")
     print(f"model_eighth_held_v = {model_eighth_v:.4f}")
     print(f"model_code_diff = {model_final - final.code}")
+    for index, (model_v, frame) in enumerate(zip(model_frames, searched), 1):
+        print(f"frame{index}_model_minus_mv = {1e3 * (model_v - frame.held_v):.1f}")
+    worst, frame = calibration.worst_frame_difference(model_frames, [frame.held_v for frame in searched])
+    print(f"model_frame_error_worst_frame = {frame + 1}")
+    print(f"model_frame_error_max_mv = {1e3 * abs(worst):.1f}")
 
 
 if __name__ == "__main__":

@@ -68,10 +68,8 @@ def held_against_code(out, picture):
         curve.plot(line, [model_held(parameters, trim, code) for code in line], "-", color=COLOURS[corner],
                    linewidth=0.8, label=f"{corner}, model")
         # The model fires the same nine frames in sequence, as the bench did, so the carried state counts.
-        pulser, differences = plant.Plant(parameters, {"vbat": 3.6}), []
-        for frame, (code, volts) in enumerate(zip(codes, held)):
-            pulser.fire(calibration.SETTLE_S + frame * calibration.FRAME_S, search.TOP_LEVEL, int(code), trim + search.TAP_BASE)
-            differences.append(1e3 * (pulser.last["held_v"] - volts))
+        fired = calibration.frames_held(parameters, {"vbat": 3.6}, trim, codes)
+        differences = [1e3 * (model_v - volts) for model_v, volts in zip(fired, held)]
         residual.plot(np.asarray(codes) + 0.3 * (offset - 1), differences, "o", color=COLOURS[corner], label=corner)
     curve.axhline(30.0, color="grey", linewidth=0.5)
     curve.set_xlabel("30 V search code (fine steps)")

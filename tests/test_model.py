@@ -52,13 +52,58 @@ def test_held_voltage_rises_with_code_and_battery():
 
 def test_frames_carry_the_transducer_state():
     first = plant.Plant(blocks())
-    first.fire(0.0, 4, 200, 52)
+    first.fire(0.0, 4, 100, 52)
     first.fire(2e-6, 4, 131, 52)
     alone = plant.Plant(blocks())
     alone.fire(0.0, 4, 131, 52)
     carried = first.last["held_v"] - alone.last["held_v"]
     assert carried != 0.0
     assert abs(carried) < 0.05
+
+
+def test_long_charge_leaves_freewheel_current_for_the_next_frame():
+    carried = {}
+    for temp in (27.0, 70.0):
+        for keep in (True, False):
+            pulser = plant.Plant(blocks(temp=temp))
+            pulser.fire(0.0, 4, 200, 52)
+            if not keep:
+                pulser.freewheel = 0.0
+            pulser.fire(2e-6, 4, 160, 52)
+            carried[temp, keep] = pulser.last["held_v"]
+    cool, hot = carried[27.0, True] - carried[27.0, False], carried[70.0, True] - carried[70.0, False]
+    assert hot < cool < 0.0
+    assert hot > -0.5
+
+
+def test_clamped_current_falls_by_one_diode_drop_over_l():
+    pulser = plant.Plant(blocks())
+    bench = pulser.bench
+    current, seconds = 0.05, 100e-9
+    later = pulser._clamped(current, seconds, dump=False)
+    middle = (current + later) / 2
+    drop = pulser._body_volts(middle) + (bench["ron_return"] + bench["rind"]) * middle
+    assert current - later == pytest.approx(drop * seconds / pulser.lind, rel=0.01)
+    assert pulser._clamped(current, 5e-6, dump=False) == 0.0
+
+
+def test_dump_drains_a_small_current_with_l_over_r():
+    pulser = plant.Plant(blocks())
+    bench = pulser.bench
+    resistance = bench["ron_return"] + bench["rind"] + bench["ron_dump_lx"]
+    expected = 5e-4 * np.exp(-100e-9 * resistance / pulser.lind)
+    assert pulser._clamped(5e-4, 100e-9, dump=True) == pytest.approx(expected, rel=0.01)
+
+
+def test_ring_current_follows_the_lx_charge():
+    lossless = {"rind": 0.0, "ron_return": 0.0, "clx": 20e-12,
+                "low_diode": {"is": 1e-14, "n": 1.0, "rs": 0.0, "cjo": 0.0},
+                "high_diode": {"is": 1e-12, "n": 1.6, "rs": 0.0, "cjo": 0.0}}
+    pulser = plant.Plant(blocks(), bench=lossless)
+    current, seconds = pulser._ring(30.0)
+    start, clamp = 30.0 + pulser._diode_volts(plant.HANDOVER_A), pulser._body_volts(current)
+    assert current == pytest.approx(np.sqrt((start ** 2 - clamp ** 2) * 20e-12 / pulser.lind), rel=1e-3)
+    assert np.pi / 2 * np.sqrt(pulser.lind * 20e-12) < seconds < np.pi * np.sqrt(pulser.lind * 20e-12)
 
 
 # SEARCH
@@ -117,6 +162,35 @@ def test_worst_error_keeps_the_sign_in_both_orders():
     rows = [({"n": 1}, Found([0.1, -0.5])), ({"n": 2}, Found([0.4, 0.2]))]
     assert calibration.worst_error(rows)[0] == -0.5
     assert calibration.worst_error(rows[::-1])[0] == -0.5
+
+
+# FRAME AGREEMENT
+def test_frames_are_fired_in_order_with_the_state_carried():
+    parameters = blocks()
+    held = calibration.frames_held(parameters, {}, 32, [200, 160])
+    alone = plant.Plant(parameters)
+    alone.fire(0.0, 4, 200, 52)
+    assert held[0] == pytest.approx(alone.last["held_v"], abs=1e-9)
+    sequence = plant.Plant(parameters)
+    sequence.fire(calibration.SETTLE_S, 4, 200, 52)
+    sequence.fire(calibration.SETTLE_S + calibration.FRAME_S, 4, 160, 52)
+    assert held[1] == pytest.approx(sequence.last["held_v"], abs=1e-9)
+
+
+def test_worst_frame_difference_keeps_sign_and_frame_in_both_orders():
+    model = [30.010, 33.600, 29.990]
+    circuit = [30.000, 33.450, 30.150]
+    assert calibration.worst_frame_difference(model, circuit) == (pytest.approx(-0.160), 2)
+    assert calibration.worst_frame_difference(model[::-1], circuit[::-1]) == (pytest.approx(-0.160), 0)
+    assert calibration.worst_frame_difference([33.600, 30.0], [33.450, 30.1]) == (pytest.approx(0.150), 0)
+    assert calibration.worst_frame_difference([30.0, 33.600], [30.1, 33.450]) == (pytest.approx(0.150), 1)
+
+
+@pytest.mark.parametrize("model, circuit", [([30.0, 31.0], [30.0]), ([], []), ([30.0, float("nan")], [30.0, 31.0]),
+                                            ([30.0, "31.0 V"], [30.0, 31.0])])
+def test_missing_or_garbled_frames_fail(model, circuit):
+    with pytest.raises(search.ParameterError):
+        calibration.worst_frame_difference(model, circuit)
 
 
 # BAD PARAMETERS
