@@ -22,7 +22,7 @@ TAPS = (3, 52, 91)
 CHECK_TAPS = (20, 36, 72)
 TAP_BITS = 7
 DEFAULT_VCM = 0.8
-DEFAULT_SAMPLES = 30
+DEFAULT_SAMPLES = 60
 SENTINEL = -1e30
 
 # Offset bisection: the span covers more than ten sigma of the worst corner, and 13 halvings
@@ -33,6 +33,14 @@ OFFSET_SPAN_V = 0.064
 OFFSET_STEPS = 13
 STROBE_S = 10e-9
 DECISION_READ_S = 60e-9
+
+# Mismatch samples bisect a narrower span about the corner's own trip point and read the decision
+# earlier, which halves their cost. The comparator is valid about 12 ns after the strobe at 1 mV even at
+# slow_cold, so a read 30 ns after the strobe judges as the logic does. A sample whose trip lies outside
+# the narrow span is run again over the full span.
+SAMPLE_SPAN_V = 0.016
+SAMPLE_STEPS = 10
+SAMPLE_READ_S = 30e-9
 
 # One mismatch draw of the extracted comparator at fast_hot stopped on "Timestep too small" at a
 # 0.2 ns largest step. Trials take 0.1 ns, and a run that still stops is repeated at 0.05 ns.
@@ -53,6 +61,10 @@ PARAM_LINE = re.compile(r"(?im)^\s*\.param\s+(.*)$")
 STATIC_KEYS = ("corner", "vdd", "temp", "bank_ratio", "bank_ratio_trim", "bank_reset_offset_v", "bank_reset_offset_v_trim",
                "tap_v", "tap_v_trim", "offset_trim_mv", "noise_uv", "delay_trim", "tap_delay_ns", "run_delay_ns")
 REQUIRED = STATIC_KEYS + ("offset_mv", "offset_sigma_mv")
+
+
+class OutsideSpan(simulate.SimulationError):
+    """The trip point lies outside the span that the offset bisection covered."""
 
 
 # LOG READING
@@ -284,45 +296,51 @@ def tap_voltages(setting, trim=False, check_line=True):
 
 # COMPARATOR OFFSET
 
-def offset_body(vcm):
+def offset_body(vcm, read_s=DECISION_READ_S):
     """The offset bench's input networks with a static input: inp set through its 1 Gohm bias, inn on 27 kohm and 4 pF."""
     period = 200e-9
     return "\n".join([
         "Vsupply vsupply 0 {vdd}", "Rsupply vsupply vdd 1",
         f"Vcm cm 0 {vcm}", "Vramp ramp 0 0", "Ctop ramp inp 2p", "Cbank inp 0 73p",
         f"Vinput input 0 {vcm}", "Rbias input inp 1g", "Rstring cm inn 27k", "Chold inn 0 4p",
-        f"Vclock clock 0 pulse(0 {{vdd}} {(STROBE_S - 0.1e-9) * 1e9:g}n 200p 200p {DECISION_READ_S * 1e9 + 20:g}n {period * 1e9:g}n)",
+        f"Vclock clock 0 pulse(0 {{vdd}} {(STROBE_S - 0.1e-9) * 1e9:g}n 200p 200p {read_s * 1e9 + 20:g}n {period * 1e9:g}n)",
         "Xstrobe strobe clock vdd 0 sg13g2_buf_1",
         "Xdut inp inn strobe dec valid vdd 0 comparator",
         "Xdecload decbuf dec vdd 0 sg13g2_buf_1",
         "Xvalidload validbuf valid vdd 0 sg13g2_buf_1"])
 
 
-def offset_control(vcm, max_step_ns=OFFSET_MAX_STEPS_NS[0]):
+def offset_control(vcm, max_step_ns=OFFSET_MAX_STEPS_NS[0], centre=None, span=OFFSET_SPAN_V, steps=OFFSET_STEPS,
+                   read_s=DECISION_READ_S):
     """Bisection of the input difference between the trip point's two sides, one strobe from rest a trial.
 
     A trial counts as above when dec is high or valid is low at the read, as the logic judges it. The
     difference is read across the inputs just before the strobe, so the leakage drop on the bias is left out.
+    The full span checks both its ends first. A span about a known centre has no end trials, and its
+    ends count as found once a trial has fallen on each side.
     """
-    read = (STROBE_S + DECISION_READ_S) * 1e9
+    read = (STROBE_S + read_s) * 1e9
     stop = read + 5
     before = (STROBE_S - 0.5e-9) * 1e9
+    first = 0 if centre is None else 2
+    centre = vcm if centre is None else centre
     return f"""* STATE
 let bad = {SENTINEL}
-let low = {vcm - OFFSET_SPAN_V}
-let high = {vcm + OFFSET_SPAN_V}
+let low = {centre - span}
+let high = {centre + span}
 let low_diff = bad
 let high_diff = bad
 let supply = bad
 let ends = 0
+let below_seen = 0
+let above_seen = 0
 let broken = 0
-let step = 0
+let step = {first}
 let trial = 0
 let above = 0
 
 * TRIALS
-* The first two trials check the ends of the bracket, the others halve it.
-while step < {OFFSET_STEPS + 2}
+while step < {steps + 2}
   if step = 0
     let trial = low
   end
@@ -370,13 +388,18 @@ while step < {OFFSET_STEPS + 2}
     if above = 1
       let high = trial
       let high_diff = diff_now
+      let above_seen = 1
     else
       let low = trial
       let low_diff = diff_now
+      let below_seen = 1
     end
   end
   let supply = supply_now
   let step = step + 1
+end
+if {first} > 0
+  let ends = below_seen + above_seen
 end
 
 * RESULTS
@@ -394,7 +417,7 @@ def offset_from_log(log, what):
     if found["broken"] != 0:
         raise simulate.SimulationError(f"{what}: {found['broken']:g} trials lost a measure")
     if found["ends"] != 2:
-        raise simulate.SimulationError(f"{what}: the trip point lies outside +-{OFFSET_SPAN_V * 1e3:g} mV")
+        raise OutsideSpan(f"{what}: the trip point lies outside the span of its bisection")
     width = found["high_diff"] - found["low_diff"]
     if not 0 < width < 1e-4:
         raise simulate.SimulationError(f"{what}: the last bracket runs from {found['low_diff'] * 1e3:.4f} "
@@ -402,16 +425,23 @@ def offset_from_log(log, what):
     return (found["low_diff"] + found["high_diff"]) / 2, found["supply"]
 
 
-def offset(setting, vcm, header=None, trim=False, name="offset", repeated=None):
+def offset(setting, vcm, header=None, trim=False, name="offset", repeated=None, centre_mv=None):
     """Input-referred offset in mV at common mode vcm: the inp - inn difference at which the comparator turns above.
 
-    The name of a run repeated at the finer step is added to the list repeated, when one is given.
+    With centre_mv, a mismatch sample bisects the narrow span about it, and is run again over the full
+    span when its trip lies outside. The name of a run repeated, at the finer step or the full span, is
+    added to the list repeated, when one is given.
     """
     overrides = TRIM_OVERRIDES if trim else ()
+    narrow = centre_mv is not None
     for attempt, max_step_ns in enumerate(OFFSET_MAX_STEPS_NS):
         run_name = name if attempt == 0 else f"{name}_step{max_step_ns:g}"
-        text = deck(setting, f"comparator offset at {vcm:.4f} V", offset_body(vcm), offset_control(vcm, max_step_ns),
-                    header=header, overrides=overrides)
+        if narrow:
+            control = offset_control(vcm, max_step_ns, vcm + 1e-3 * centre_mv, SAMPLE_SPAN_V, SAMPLE_STEPS, SAMPLE_READ_S)
+            body = offset_body(vcm, SAMPLE_READ_S)
+        else:
+            control, body = offset_control(vcm, max_step_ns), offset_body(vcm)
+        text = deck(setting, f"comparator offset at {vcm:.4f} V", body, control, header=header, overrides=overrides)
         try:
             log = simulate.run(setting, run_name, text)
             break
@@ -421,7 +451,14 @@ def offset(setting, vcm, header=None, trim=False, name="offset", repeated=None):
             if repeated is not None:
                 repeated.append(name)
     check_temperature(log, TRIM_TEMP if trim else setting.temp, run_name)
-    trip, supply = offset_from_log(log, run_name)
+    try:
+        trip, supply = offset_from_log(log, run_name)
+    except OutsideSpan:
+        if not narrow:
+            raise
+        if repeated is not None:
+            repeated.append(name)
+        return offset(setting, vcm, header, trim, f"{name}_full", repeated)
     check_supply(supply, TRIM_VDD if trim else setting.vdd, run_name)
     return 1e3 * trip
 
@@ -525,8 +562,8 @@ def measure_offset(setting, vcm, samples=DEFAULT_SAMPLES):
     repeated = []
     found = {"offset_mv": offset(setting, vcm, repeated=repeated), "offset_vcm": vcm}
     if samples:
-        drawn = [offset(setting, vcm, header=mismatch_header(setting.header, seed), name=f"offset_seed{seed}", repeated=repeated)
-                 for seed in range(1, samples + 1)]
+        drawn = [offset(setting, vcm, header=mismatch_header(setting.header, seed), name=f"offset_seed{seed}", repeated=repeated,
+                        centre_mv=found["offset_mv"]) for seed in range(1, samples + 1)]
         found.update(offset_sigma_mv=sample_sigma(drawn), offset_samples_mv=drawn, offset_seeds=list(range(1, samples + 1)))
     found["offset_repeated"] = repeated
     found["offset_seconds"] = time.monotonic() - start

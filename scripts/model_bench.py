@@ -11,7 +11,7 @@ import simulate
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, calibration, plant, search  # noqa: E402
 
-OFFSET_SAMPLES = 30
+OFFSET_SAMPLES = 60
 # make model-sweep asks for the finer grid; the bench in CI runs the coarse one.
 GRIDS = {
     "ci": {},

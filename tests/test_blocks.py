@@ -266,3 +266,35 @@ def test_offset_run_that_keeps_failing_fails(monkeypatch, message):
     monkeypatch.setattr(simulate, "run", run)
     with pytest.raises(simulate.SimulationError):
         blocks.offset(setting(), 0.8, repeated=[])
+
+
+def test_sample_bisects_about_the_centre_without_end_trials():
+    control = blocks.offset_control(0.8, 0.1, 0.8 - 0.5e-3, blocks.SAMPLE_SPAN_V, blocks.SAMPLE_STEPS, blocks.SAMPLE_READ_S)
+    assert "let low = 0.7835" in control and "let high = 0.8155" in control
+    assert "let step = 2" in control and f"while step < {blocks.SAMPLE_STEPS + 2}" in control
+    assert "find v(dec) at=40n" in control and "tran 0.1n 45n 0 0.1n" in control
+    full = blocks.offset_control(0.8)
+    assert "let step = 0" in full and "find v(dec) at=70n" in full and "let low = 0.736" in full
+
+
+def test_sample_outside_its_span_is_run_over_the_full_span(monkeypatch):
+    decks = []
+
+    def run(setting, name, deck):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            return good_offset_run(name).replace("result_ends = 2", "result_ends = 1")
+        return good_offset_run(name)
+
+    monkeypatch.setattr(simulate, "run", run)
+    repeated = []
+    assert blocks.offset(setting(), 0.8, name="offset_seed7", repeated=repeated, centre_mv=0.2) == pytest.approx(-0.015)
+    assert repeated == ["offset_seed7"]
+    assert [name for name, _ in decks] == ["offset_seed7", "offset_seed7_full"]
+    assert "let step = 2" in decks[0][1] and "let step = 0" in decks[1][1]
+
+
+def test_full_span_outside_fails(monkeypatch):
+    monkeypatch.setattr(simulate, "run", lambda setting, name, deck: good_offset_run(name).replace("result_ends = 2", "result_ends = 0"))
+    with pytest.raises(simulate.SimulationError, match="outside"):
+        blocks.offset(setting(), 0.8, repeated=[])
