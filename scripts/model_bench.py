@@ -11,7 +11,6 @@ import simulate
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, calibration, plant, search  # noqa: E402
 
-OFFSET_SAMPLES = 60
 # make model-sweep asks for the finer grid; the bench in CI runs the coarse one.
 GRIDS = {
     "ci": {},
@@ -25,7 +24,7 @@ def block_parameters(setting):
     parameters = blocks.measure_static(setting)
     trim = calibration.production_trim(parameters)
     vcm = plant.tap_volts(parameters["tap_v"], trim + search.TAP_BASE)
-    parameters.update(blocks.measure_offset(setting, vcm, OFFSET_SAMPLES))
+    parameters.update(blocks.measure_offset(setting, vcm))
     parameters["offset_vcm_v"] = vcm
     return parameters
 
