@@ -357,12 +357,78 @@ block parameters that the run saved, held 30.019, 30.106 and 29.863 V for it.
   run saved, the model then holds 30.019, 30.013 and 30.011 V at code 131, and its final codes equal the
   transistors' at every corner (0, 0 and 0).
 
-Fired frame by frame with the same nine codes, the model then stays within 7 mV of the transistors on
+Fired frame by frame with the same nine codes, the model then stayed within 7 mV of the transistors on
 every 30 V frame but the third (code 160, 420 ns after the dump of the 36.9 V frame at code 192), where
-it is 21, 5 and 172 mV high at tt, slow_cold and fast_hot. The model carries C0 and the motional branch
-but starts the inductor and lx from rest in each frame, and the transistors' third frame moves by 160 mV
-between the corners while every other frame moves by less than 15 mV. The cause was not found. That
-frame is decided 3.4 V above the level, so it does not reach the final code.
+it was 21, 5 and 172 mV high at tt, slow_cold and fast_hot. The next note gives the cause.
+
+The model started each charge with the inductor at rest
+-------------------------------------------------------
+
+Hand runs of ``python3 scripts/calibrate.py`` at commit 6967399 (hand header, every block from its
+schematic, ``SIGNOFF_CORNER`` set for the extreme corners) showed the same third frame. With the model
+fired on the saved codes and block parameters, model minus transistors was:
+
+============  ===============  =============================
+corner        third frame      largest of the other frames
+============  ===============  =============================
+tt            +21.5 mV         +6.3 mV (frame 6)
+slow_cold     +4.6 mV          +7.5 mV (frame 6)
+fast_hot      +173.0 mV        +5.7 mV (frame 1)
+============  ===============  =============================
+
+The transducer was not the cause. At the third frame's ``run`` tx sat at 0.062 V at both tt and
+fast_hot, rising to 0.48 V 100 ns later, and the model carries that motional current.
+
+- Cause: after the transfer lx rings down on its own capacitance until the body diode of the low-side
+  switch clamps it near -0.7 V, and the inductor then drains its current of about 57 mA through that
+  diode at about one diode drop. After code 192 this takes about 0.7 us. The 200 ohm dump of lx sits
+  in parallel with the clamped diode, so it takes only about 3.5 mA and does not shorten the drain.
+  The next charge therefore started with the inductor still carrying -0.27 mA at tt and -2.75 mA at
+  fast_hot, where the hot diode drops about 60 mV less. A scratch deck of the bench pulser alone, with
+  ideal ``chg`` and ``dump`` at the frame timings of the search, held the same third frame (33.554 V at
+  tt, 33.404 V at fast_hot). The model started every charge from zero current.
+- Fix: the model follows the freewheel. The ring takes its current from the charge energy of lx (clx
+  and the depletion capacitance of both diodes) between one diode drop above tx and the clamp, and the
+  clamp's current is integrated over the diode's current, with the 200 ohm of lx while ``dump`` is high.
+  The next charge starts from the current left. On the same scratch deck the model then left -0.25 and
+  -2.69 mA at the next charge, against -0.27 and -2.75 mA.
+- The bench was kept as it is, because a real low-side switch clamps lx with its body diode in the
+  same way.
+- A first version integrated the ring and the clamp as a stiff ODE. It agreed as well but made a
+  power-up of the model about eight times slower (2.2 s against 0.27 s at tt), so the clamp is now
+  integrated over the diode current. Timed back to back under the same load, a power-up then took
+  0.66 s before and after the change.
+
+The model of commit 122b5ee, fired by a scratch script on the saved codes and block parameters of the
+same hand runs, now agrees within 6 mV on every frame:
+
+============  ===============  ==================================
+corner        third frame      largest over the nine frames
+============  ===============  ==================================
+tt            +4.2 mV          +4.7 mV (frame 6)
+slow_cold     +3.1 mV          +5.9 mV (frame 6)
+fast_hot      +4.8 mV          +4.8 mV (frame 3)
+============  ===============  ==================================
+
+``calibrate`` now prints the model's held voltage minus the transistors' for each of its nine frames
+(``frameN_model_minus_mv``), with the model fired on the transistors' own codes and its state carried
+from frame to frame, and the largest magnitude as ``model_frame_error_max_mv``. The row
+``model_frames`` holds it to 20 mV at every corner.
+
+A swapped fine select caught by the frame agreement
+---------------------------------------------------
+
+In a scratch copy of the project (outside the repository) the two ``fine_sel`` bits were swapped where
+``cells/ampcal.spice`` connects the delay line (``xdly ... fs0 fs1``), and
+``python3 scripts/calibrate.py`` ran at tt with the hand header. Codes whose fine bits are 01 or 10 then charge
+with the other tap. The search still ended on code 131 (fine bits 11, which the swap leaves alone), with
+``cal30_error_v`` of +0.016 V and ``model_code_diff`` of 0, so every row that existed before passed.
+Code 130's frame held 29.791 V against 29.900 V without the swap, and the run printed
+``model_frame_error_max_mv`` = 112.6 at frame 7, which fails ``model_frames``. That run's model part was
+an intermediate version with the ODE freewheel, and the model of commit 122b5ee gives the same 112.6 mV
+from its saved traces. An earlier scratch run with the same swap ended on code
+130 with the ninth pulse 0.207 V low, and code 130's frame held 110 mV less than the model's. This run
+stays outside CI.
 
 The first model fault crashed the bank's block run
 --------------------------------------------------
