@@ -349,8 +349,14 @@ class Plant:
         self._freewheel(run_s - CLOCK_S, True)
         self._freewheel(charge_s, False)
         self._free(CLOCK_S + self.blocks["run_delay_ns"] * 1e-9 + charge, capacitance, False)
-        transfer = self._transfer(self.charged_current(charge, -self.freewheel), capacitance)
-        self.freewheel, ring = self._ring(self.state[0])
+        current = self.charged_current(charge, -self.freewheel)
+        if current > HANDOVER_A:
+            transfer = self._transfer(current, capacitance)
+            self.freewheel, ring = self._ring(self.state[0])
+        else:
+            # Too short a charge to reverse the freewheel or to open the diode: nothing reaches tx.
+            transfer, ring = 0.0, 0.0
+            self.freewheel = max(-current, 0.0)
         self.inductor_time = charge_s + charge + transfer + ring
         hold = strobe_s - (charge_s + charge + transfer)
         self._free(hold, capacitance, False)

@@ -76,6 +76,15 @@ def test_long_charge_leaves_freewheel_current_for_the_next_frame():
     assert hot > -0.5
 
 
+def test_shortest_charge_after_the_longest_moves_nothing():
+    pulser = plant.Plant(blocks())
+    pulser.fire(0.0, 4, 255, 52)
+    pulser.fire(2e-6, 0, 0, 52)
+    assert pulser.last["transfer_s"] == 0.0
+    pulser.fire(4e-6, 0, 0, 52)
+    assert abs(pulser.last["held_v"]) < 0.05
+
+
 def test_clamped_current_falls_by_one_diode_drop_over_l():
     pulser = plant.Plant(blocks())
     bench = pulser.bench
