@@ -398,6 +398,14 @@ fast_hot, rising to 0.48 V 100 ns later, and the model carries that motional cur
   power-up of the model about eight times slower (2.2 s against 0.27 s at tt), so the clamp is now
   integrated over the diode current. Timed back to back under the same load, a power-up then took
   0.66 s before and after the change.
+- The split of the current between the diode and the 200 ohm was first found by a Newton iteration
+  whose step test stopped it early below about 3 mA, and the clamp's current then rose with time. The
+  unit test of the dump's L/R decay found it, and a bracketed root now finds the split.
+- The logic testbench (``python3 scripts/logic_bench.py`` on a copy of commit 122b5ee) then failed its
+  case ``range_always_above``: the reference model stopped with "the transfer did not end within two
+  resonance periods" on code 0, whose charge is shorter than it takes to reverse the freewheel left by
+  the frame before. Such a charge now moves nothing onto tx and leaves the freewheel flowing, and all
+  25 cases passed on commit 1daf986.
 
 The model of commit 122b5ee, fired by a scratch script on the saved codes and block parameters of the
 same hand runs, now agrees within 6 mV on every frame:
