@@ -31,16 +31,15 @@ SENTINEL = -1e30
 # and reads 0.1 to 0.2 mV higher, because the kick of the strobe before is still decaying on inn.
 OFFSET_SPAN_V = 0.064
 OFFSET_STEPS = 13
-STROBE_S = 10e-9
-DECISION_READ_S = 60e-9
+OFFSET_TIMING = (10e-9, 60e-9, 5e-9)  # strobe, read after the strobe, run on after the read
 
-# Mismatch samples bisect a narrower span about the corner's own trip point and read the decision
-# earlier, which halves their cost. The comparator is valid about 12 ns after the strobe at 1 mV even at
-# slow_cold, so a read 30 ns after the strobe judges as the logic does. A sample whose trip lies outside
-# the narrow span is run again over the full span.
-SAMPLE_SPAN_V = 0.016
-SAMPLE_STEPS = 10
-SAMPLE_READ_S = 30e-9
+# Mismatch samples bisect a narrower span about the corner's own trip point, strobe sooner and read the
+# decision earlier, which cuts their cost to about a quarter. The comparator is valid about 12 ns after
+# the strobe at 1 mV even at slow_cold, so a read 25 ns after the strobe judges as the logic does. A
+# sample whose trip lies outside the narrow span is run again over the full span.
+SAMPLE_SPAN_V = 0.008
+SAMPLE_STEPS = 9
+SAMPLE_TIMING = (3e-9, 25e-9, 2e-9)
 
 # One mismatch draw of the extracted comparator at fast_hot stopped on "Timestep too small" at a
 # 0.2 ns largest step. Trials take 0.1 ns, and a run that still stops is repeated at 0.05 ns.
@@ -296,14 +295,14 @@ def tap_voltages(setting, trim=False, check_line=True):
 
 # COMPARATOR OFFSET
 
-def offset_body(vcm, read_s=DECISION_READ_S):
+def offset_body(vcm, timing=OFFSET_TIMING):
     """The offset bench's input networks with a static input: inp set through its 1 Gohm bias, inn on 27 kohm and 4 pF."""
     period = 200e-9
     return "\n".join([
         "Vsupply vsupply 0 {vdd}", "Rsupply vsupply vdd 1",
         f"Vcm cm 0 {vcm}", "Vramp ramp 0 0", "Ctop ramp inp 2p", "Cbank inp 0 73p",
         f"Vinput input 0 {vcm}", "Rbias input inp 1g", "Rstring cm inn 27k", "Chold inn 0 4p",
-        f"Vclock clock 0 pulse(0 {{vdd}} {(STROBE_S - 0.1e-9) * 1e9:g}n 200p 200p {read_s * 1e9 + 20:g}n {period * 1e9:g}n)",
+        f"Vclock clock 0 pulse(0 {{vdd}} {(timing[0] - 0.1e-9) * 1e9:g}n 200p 200p {timing[1] * 1e9 + 20:g}n {period * 1e9:g}n)",
         "Xstrobe strobe clock vdd 0 sg13g2_buf_1",
         "Xdut inp inn strobe dec valid vdd 0 comparator",
         "Xdecload decbuf dec vdd 0 sg13g2_buf_1",
@@ -311,7 +310,7 @@ def offset_body(vcm, read_s=DECISION_READ_S):
 
 
 def offset_control(vcm, max_step_ns=OFFSET_MAX_STEPS_NS[0], centre=None, span=OFFSET_SPAN_V, steps=OFFSET_STEPS,
-                   read_s=DECISION_READ_S):
+                   timing=OFFSET_TIMING):
     """Bisection of the input difference between the trip point's two sides, one strobe from rest a trial.
 
     A trial counts as above when dec is high or valid is low at the read, as the logic judges it. The
@@ -319,9 +318,10 @@ def offset_control(vcm, max_step_ns=OFFSET_MAX_STEPS_NS[0], centre=None, span=OF
     The full span checks both its ends first. A span about a known centre has no end trials, and its
     ends count as found once a trial has fallen on each side.
     """
-    read = (STROBE_S + read_s) * 1e9
-    stop = read + 5
-    before = (STROBE_S - 0.5e-9) * 1e9
+    strobe_s, read_s, tail_s = timing
+    read = (strobe_s + read_s) * 1e9
+    stop = read + tail_s * 1e9
+    before = (strobe_s - 0.5e-9) * 1e9
     first = 0 if centre is None else 2
     centre = vcm if centre is None else centre
     return f"""* STATE
@@ -437,8 +437,8 @@ def offset(setting, vcm, header=None, trim=False, name="offset", repeated=None, 
     for attempt, max_step_ns in enumerate(OFFSET_MAX_STEPS_NS):
         run_name = name if attempt == 0 else f"{name}_step{max_step_ns:g}"
         if narrow:
-            control = offset_control(vcm, max_step_ns, vcm + 1e-3 * centre_mv, SAMPLE_SPAN_V, SAMPLE_STEPS, SAMPLE_READ_S)
-            body = offset_body(vcm, SAMPLE_READ_S)
+            control = offset_control(vcm, max_step_ns, vcm + 1e-3 * centre_mv, SAMPLE_SPAN_V, SAMPLE_STEPS, SAMPLE_TIMING)
+            body = offset_body(vcm, SAMPLE_TIMING)
         else:
             control, body = offset_control(vcm, max_step_ns), offset_body(vcm)
         text = deck(setting, f"comparator offset at {vcm:.4f} V", body, control, header=header, overrides=overrides)

@@ -269,12 +269,14 @@ def test_offset_run_that_keeps_failing_fails(monkeypatch, message):
 
 
 def test_sample_bisects_about_the_centre_without_end_trials():
-    control = blocks.offset_control(0.8, 0.1, 0.8 - 0.5e-3, blocks.SAMPLE_SPAN_V, blocks.SAMPLE_STEPS, blocks.SAMPLE_READ_S)
-    assert "let low = 0.7835" in control and "let high = 0.8155" in control
+    control = blocks.offset_control(0.8, 0.1, 0.8 - 0.5e-3, blocks.SAMPLE_SPAN_V, blocks.SAMPLE_STEPS, blocks.SAMPLE_TIMING)
+    assert "let low = 0.7915" in control and "let high = 0.8075" in control
     assert "let step = 2" in control and f"while step < {blocks.SAMPLE_STEPS + 2}" in control
-    assert "find v(dec) at=40n" in control and "tran 0.1n 45n 0 0.1n" in control
+    assert "find v(dec) at=28n" in control and "tran 0.1n 30n 0 0.1n" in control and "at=2.5n" in control
+    assert "pulse(0 {vdd} 2.9n 200p 200p 45n 200n)" in blocks.offset_body(0.8, blocks.SAMPLE_TIMING)
     full = blocks.offset_control(0.8)
     assert "let step = 0" in full and "find v(dec) at=70n" in full and "let low = 0.736" in full
+    assert "tran 0.1n 75n 0 0.1n" in full and "at=9.5n" in full
 
 
 def test_sample_outside_its_span_is_run_over_the_full_span(monkeypatch):
