@@ -438,6 +438,53 @@ from its saved traces. An earlier scratch run with the same swap ended on code
 130 with the ninth pulse 0.207 V low, and code 130's frame held 110 mV less than the model's. This run
 stays outside CI.
 
+Offset samples of the model
+---------------------------
+
+The model takes its offset sigma from 60 mismatch samples (seeds 1 to 60), where it took 30. The 30
+samples were most of the model bench's time, so each sample was made cheaper rather than the bench longer:
+
+- A sample bisects +-8 mV about the corner's own trip point (the run without mismatch just before it) in
+  nine halvings, to the same 31 uV bracket, without the two end trials. Its ends count as found once a
+  trial has fallen on each side, and a sample whose trip lies outside is run again over the full +-64 mV.
+- The strobe comes 3 ns into each trial, not 10 ns, and the decision is read 25 ns after it, not 60 ns.
+  A trial is 30 ns of transient against 75 ns.
+
+A scratch script ran the sample, the full bisection and ``bench/offset.sp`` on the same seeds (hand
+header, schematic comparator, common mode 0.8 V at tt and 0.728 V at slow_cold), all in mV:
+
+=========  ====  ========  ===============  =====================
+corner     seed  sample    full bisection   ``bench/offset.sp``
+=========  ====  ========  ===============  =====================
+tt         1     +0.8618   +0.8578          +0.9785
+tt         2     -0.6063   -0.6253          -0.5148
+tt         3     +0.7956   +0.7921          +0.9043
+tt         4     +0.6407   +0.6217          +0.7476
+tt         5     +0.8887   +0.8852          +1.0349
+slow_cold  1     +1.2694   +1.2809
+slow_cold  2     +0.1757   +0.1718
+slow_cold  3     +1.5175   +1.5130
+slow_cold  4     +1.0491   +1.0295
+=========  ====  ========  ===============  =====================
+
+The sample stays within 20 uV of the full bisection, the width of their brackets, and reads 0.09 to
+0.15 mV below ``bench/offset.sp``, as the full bisection does (the kick of the bench's previous strobe,
+noted above). Over the five tt seeds the sigma was 0.635, 0.641 and 0.649 mV for the three.
+
+``python3 scripts/model_bench.py`` ran at tt by hand, before (commit 6967399, 30 samples) and after
+(commit 1cedb8d, 60 samples) side by side on the loaded machine, so both saw the same load:
+
+==============================  ===========  ===========
+                                30 samples   60 samples
+==============================  ===========  ===========
+offset runs (nominal, samples)  438 s        337 s
+whole bench                     12.1 min     10.3 min
+offset sigma                    1.405 mV     1.428 mV
+==============================  ===========  ===========
+
+On seeds 1 to 30, which both runs drew, the samples differed by at most 16 uV, and their sigma was
+1.405 and 1.408 mV. The delay line's trim search took 167 s in both.
+
 The first model fault crashed the bank's block run
 --------------------------------------------------
 
