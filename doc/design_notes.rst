@@ -468,8 +468,8 @@ slow_cold  4     +1.0491   +1.0295
 =========  ====  ========  ===============  =====================
 
 The sample stays within 20 uV of the full bisection, the width of their brackets, and reads 0.09 to
-0.15 mV below ``bench/offset.sp``, as the full bisection does (the kick of the bench's previous strobe,
-noted above). Over the five tt seeds the sigma was 0.635, 0.641 and 0.649 mV for the three.
+0.15 mV below ``bench/offset.sp``, as the full bisection does, because the bench strobes every 40 ns
+and the kick of its previous strobe is still decaying on inn. Over the five tt seeds the sigma was 0.635, 0.641 and 0.649 mV for the three.
 
 ``python3 scripts/model_bench.py`` ran at tt by hand, before (commit 6967399, 30 samples) and after
 (commit 1cedb8d, 60 samples) side by side on the loaded machine, so both saw the same load:
