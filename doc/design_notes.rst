@@ -407,7 +407,7 @@ fast_hot, rising to 0.48 V 100 ns later, and the model carries that motional cur
   the frame before. Such a charge now moves nothing onto tx and leaves the freewheel flowing, and all
   25 cases passed on commit 1daf986.
 
-The model of commit 122b5ee, fired by a scratch script on the saved codes and block parameters of the
+The model of commit 1daf986, fired by a scratch script on the saved codes and block parameters of the
 same hand runs, now agrees within 6 mV on every frame:
 
 ============  ===============  ==================================
@@ -426,17 +426,16 @@ from frame to frame, and the largest magnitude as ``model_frame_error_max_mv``. 
 A swapped fine select caught by the frame agreement
 ---------------------------------------------------
 
-In a scratch copy of the project (outside the repository) the two ``fine_sel`` bits were swapped where
-``cells/ampcal.spice`` connects the delay line (``xdly ... fs0 fs1``), and
+In a scratch copy of the tree of commit e9a030f (outside the repository) the two ``fine_sel`` bits were
+swapped where ``cells/ampcal.spice`` connects the delay line (``xdly ... fs0 fs1``), and
 ``python3 scripts/calibrate.py`` ran at tt with the hand header. Codes whose fine bits are 01 or 10 then charge
 with the other tap. The search still ended on code 131 (fine bits 11, which the swap leaves alone), with
 ``cal30_error_v`` of +0.016 V and ``model_code_diff`` of 0, so every row that existed before passed.
 Code 130's frame held 29.791 V against 29.900 V without the swap, and the run printed
 ``model_frame_error_max_mv`` = 112.6 at frame 7, which fails ``model_frames``. That run's model part was
-an intermediate version with the ODE freewheel, and the model of commit 122b5ee gives the same 112.6 mV
-from its saved traces. An earlier scratch run with the same swap ended on code
-130 with the ninth pulse 0.207 V low, and code 130's frame held 110 mV less than the model's. This run
-stays outside CI.
+an intermediate version with the ODE freewheel, and the model of commit 1daf986 gives the same 112.6 mV
+from its saved traces. An earlier scratch run with the same swap ended on code 130 with the ninth pulse
+0.207 V low, and code 130's frame held 110 mV less than the model's. This run stays outside CI.
 
 Offset samples of the model
 ---------------------------
