@@ -429,9 +429,9 @@ A swapped fine select caught by the frame agreement
 In a scratch copy of the tree of commit e9a030f (outside the repository) the two ``fine_sel`` bits were
 swapped where ``cells/ampcal.spice`` connects the delay line (``xdly ... fs0 fs1``), and
 ``python3 scripts/calibrate.py`` ran at tt with the hand header. Codes whose fine bits are 01 or 10 then
-charge with the other tap. The search still ended on code 131 (fine bits 11, which the swap leaves alone), with
-``cal30_error_v`` of +0.016 V and ``model_code_diff`` of 0, so every row that existed before passed.
-Code 130's frame held 29.791 V against 29.900 V without the swap, and the run printed
+charge with the other tap. The search still ended on code 131 (fine bits 11, which the swap leaves
+alone), with ``cal30_error_v`` of +0.016 V and ``model_code_diff`` of 0, so every row that existed
+before passed. Code 130's frame held 29.791 V against 29.900 V without the swap, and the run printed
 ``model_frame_error_max_mv`` = 112.6 at frame 7, which fails ``model_frames``. That run's model part was
 an intermediate version with the ODE freewheel, and the model of commit 1daf986 gives the same 112.6 mV
 from its saved traces. An earlier scratch run with the same swap ended on code 130 with the ninth pulse
