@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import brentq
 from scipy.linalg import expm
+from scipy.optimize import brentq
 
 from model.search import CONSTANTS, LEVELS, ParameterError, charge_clocks, fine_tap
 
@@ -146,7 +146,8 @@ def ratio_with_top(ratio, ctop_scale):
 
 
 class Plant:
-    """The bench pulser, the bank and the comparator, frame by frame, with C0 and the motional branch carried."""
+    """The bench pulser, the bank and the comparator, frame by frame, with C0, the motional branch and the
+    inductor's freewheel carried."""
 
     def __init__(self, parameters, conditions=None, bench=None):
         check_blocks(parameters)
@@ -249,7 +250,7 @@ class Plant:
         for _ in range(2):
             volts = np.linspace(-clamp, start, 200)
             capacitance = (bench["clx"] + self._depletion_c(self.body, -volts) + self._depletion_c(self.diode, volts - vtx))
-            energy = float(np.sum(np.diff(volts) * (capacitance * volts)[1:] + np.diff(volts) * (capacitance * volts)[:-1]) / 2)
+            energy = float(np.trapezoid(capacitance * volts, volts))
             average = 2 * energy / (start ** 2 - clamp ** 2)
             quarter = np.pi / 2 * np.sqrt(self.lind * average)
             loop = bench["ron_return"] + bench["rind"]
@@ -263,8 +264,10 @@ class Plant:
         The loop then has one diode drop across the inductor, and its capacitance is left out. While dump is
         high the 200 ohm of lx carries part of the current, and once the diode stops the rest decays with L/R.
         """
-        if current < REST_A or seconds <= 0:
-            return current if current >= REST_A else 0.0
+        if current < REST_A:
+            return 0.0
+        if seconds <= 0:
+            return current
         bench = self.bench
         loop = bench["ron_return"] + bench["rind"]
         conductance = 1 / bench["ron_dump_lx"] if dump else 0.0
