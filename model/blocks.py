@@ -34,7 +34,7 @@ OFFSET_STEPS = 13
 OFFSET_TIMING = (10e-9, 60e-9, 5e-9)  # strobe, read after the strobe, run on after the read
 
 # Mismatch samples bisect a narrower span about the corner's own trip point, strobe sooner and read the
-# decision earlier, which cuts their cost to about a quarter. The comparator is valid about 12 ns after
+# decision earlier, which cuts their cost to about two fifths. The comparator is valid about 12 ns after
 # the strobe at 1 mV even at slow_cold, so a read 25 ns after the strobe judges as the logic does. A
 # sample whose trip lies outside the narrow span is run again over the full span.
 SAMPLE_SPAN_V = 0.008
