@@ -422,6 +422,9 @@ fast_hot      +4.8 mV          +4.8 mV (frame 3)
 (``frameN_model_minus_mv``), with the model fired on the transistors' own codes and its state carried
 from frame to frame, and the largest magnitude as ``model_frame_error_max_mv``. The row
 ``model_frames`` holds it to 20 mV at every corner.
+Hand runs of ``python3 scripts/calibrate.py`` at commit 02eeba8 (hand header, every block from its
+schematic) printed 4.8 mV at tt (frame 6) and 4.8 mV at fast_hot (frame 3). The row has not yet run
+under ``signoff`` on the extracted core.
 
 A swapped fine select caught by the frame agreement
 ---------------------------------------------------
