@@ -460,12 +460,136 @@ block parameters that the run saved, held 30.019, 30.106 and 29.863 V for it.
   run saved, the model then holds 30.019, 30.013 and 30.011 V at code 131, and its final codes equal the
   transistors' at every corner (0, 0 and 0).
 
-Fired frame by frame with the same nine codes, the model then stays within 7 mV of the transistors on
+Fired frame by frame with the same nine codes, the model then stayed within 7 mV of the transistors on
 every 30 V frame but the third (code 160, 420 ns after the dump of the 36.9 V frame at code 192), where
-it is 21, 5 and 172 mV high at tt, slow_cold and fast_hot. The model carries C0 and the motional branch
-but starts the inductor and lx from rest in each frame, and the transistors' third frame moves by 160 mV
-between the corners while every other frame moves by less than 15 mV. The cause was not found. That
-frame is decided 3.4 V above the level, so it does not reach the final code.
+it was 21, 5 and 172 mV high at tt, slow_cold and fast_hot. The next note gives the cause.
+
+The model started each charge with the inductor at rest
+-------------------------------------------------------
+
+Hand runs of ``python3 scripts/calibrate.py`` at commit 6967399 (hand header, every block from its
+schematic, ``SIGNOFF_CORNER`` set for the extreme corners) showed the same third frame. With the model
+fired on the saved codes and block parameters, model minus transistors was:
+
+============  ===============  =============================
+corner        third frame      largest of the other frames
+============  ===============  =============================
+tt            +21.5 mV         +6.3 mV (frame 6)
+slow_cold     +4.6 mV          +7.5 mV (frame 6)
+fast_hot      +173.0 mV        +5.7 mV (frame 1)
+============  ===============  =============================
+
+The transducer was not the cause. At the third frame's ``run`` tx sat at 0.062 V at both tt and
+fast_hot, rising to 0.48 V 100 ns later, and the model carries that motional current.
+
+- Cause: after the transfer lx rings down on its own capacitance until the body diode of the low-side
+  switch clamps it near -0.7 V, and the inductor then drains its current of about 57 mA through that
+  diode at about one diode drop. After code 192 this takes about 0.7 us. The 200 ohm dump of lx sits
+  in parallel with the clamped diode, so it takes only about 3.5 mA and does not shorten the drain.
+  The next charge therefore started with the inductor still carrying -0.27 mA at tt and -2.75 mA at
+  fast_hot, where the hot diode drops about 60 mV less. A scratch deck of the bench pulser alone, with
+  ideal ``chg`` and ``dump`` at the frame timings of the search, held the same third frame (33.554 V at
+  tt, 33.404 V at fast_hot). The model started every charge from zero current.
+- Fix: the model follows the freewheel. The ring takes its current from the charge energy of lx (clx
+  and the depletion capacitance of both diodes) between one diode drop above tx and the clamp, and the
+  clamp's current is integrated over the diode's current, with the 200 ohm of lx while ``dump`` is high.
+  The next charge starts from the current left. On the same scratch deck the model then left -0.25 and
+  -2.69 mA at the next charge, against -0.27 and -2.75 mA.
+- The bench was kept as it is, because a real low-side switch clamps lx with its body diode in the
+  same way.
+- A first version integrated the ring and the clamp as a stiff ODE. It agreed as well but made a
+  power-up of the model about eight times slower (2.2 s against 0.27 s at tt), so the clamp is now
+  integrated over the diode current. Timed back to back under the same load, a power-up then took
+  0.66 s before and after the change.
+- The split of the current between the diode and the 200 ohm was first found by a Newton iteration
+  whose step test stopped it early below about 3 mA, and the clamp's current then rose with time. The
+  unit test of the dump's L/R decay found it, and a bracketed root now finds the split.
+- The logic testbench (``python3 scripts/logic_bench.py`` on a copy of commit 122b5ee) then failed its
+  case ``range_always_above``: the reference model stopped with "the transfer did not end within two
+  resonance periods" on code 0, whose charge is shorter than it takes to reverse the freewheel left by
+  the frame before. Such a charge now moves nothing onto tx and leaves the freewheel flowing, and all
+  25 cases passed on commit 1daf986.
+
+The model of commit 1daf986, fired by a scratch script on the saved codes and block parameters of the
+same hand runs, now agrees within 6 mV on every frame:
+
+============  ===============  ==================================
+corner        third frame      largest over the nine frames
+============  ===============  ==================================
+tt            +4.2 mV          +4.7 mV (frame 6)
+slow_cold     +3.1 mV          +5.9 mV (frame 6)
+fast_hot      +4.8 mV          +4.8 mV (frame 3)
+============  ===============  ==================================
+
+``calibrate`` now prints the model's held voltage minus the transistors' for each of its nine frames
+(``frameN_model_minus_mv``), with the model fired on the transistors' own codes and its state carried
+from frame to frame, and the largest magnitude as ``model_frame_error_max_mv``. The row
+``model_frames`` holds it to 20 mV at every corner.
+Hand runs of ``python3 scripts/calibrate.py`` at commit 02eeba8 (hand header, every block from its
+schematic) printed 4.8 mV at tt (frame 6) and 4.8 mV at fast_hot (frame 3). The row has not yet run
+under ``signoff`` on the extracted core.
+
+A swapped fine select caught by the frame agreement
+---------------------------------------------------
+
+In a scratch copy of the tree of commit e9a030f (outside the repository) the two ``fine_sel`` bits were
+swapped where ``cells/ampcal.spice`` connects the delay line (``xdly ... fs0 fs1``), and
+``python3 scripts/calibrate.py`` ran at tt with the hand header. Codes whose fine bits are 01 or 10 then
+charge with the other tap. The search still ended on code 131 (fine bits 11, which the swap leaves
+alone), with ``cal30_error_v`` of +0.016 V and ``model_code_diff`` of 0, so every row that existed
+before passed. Code 130's frame held 29.791 V against 29.900 V without the swap, and the run printed
+``model_frame_error_max_mv`` = 112.6 at frame 7, which fails ``model_frames``. That run's model part was
+an intermediate version with the ODE freewheel, and the model of commit 1daf986 gives the same 112.6 mV
+from its saved traces. An earlier scratch run with the same swap ended on code 130 with the ninth pulse
+0.207 V low, and code 130's frame held 110 mV less than the model's. This run stays outside CI.
+
+Offset samples of the model
+---------------------------
+
+The model takes its offset sigma from 60 mismatch samples (seeds 1 to 60), where it took 30. The 30
+samples were most of the model bench's time, so each sample was made cheaper rather than the bench longer:
+
+- A sample bisects +-8 mV about the corner's own trip point (the run without mismatch just before it) in
+  nine halvings, to the same 31 uV bracket, without the two end trials. Its ends count as found once a
+  trial has fallen on each side, and a sample whose trip lies outside is run again over the full +-64 mV.
+- The strobe comes 3 ns into each trial, not 10 ns, and the decision is read 25 ns after it, not 60 ns.
+  A trial is 30 ns of transient against 75 ns.
+
+A scratch script ran the sample, the full bisection and ``bench/offset.sp`` on the same seeds (hand
+header, schematic comparator, common mode 0.8 V at tt and 0.728 V at slow_cold), all in mV:
+
+=========  ====  ========  ===============  =====================
+corner     seed  sample    full bisection   ``bench/offset.sp``
+=========  ====  ========  ===============  =====================
+tt         1     +0.8618   +0.8578          +0.9785
+tt         2     -0.6063   -0.6253          -0.5148
+tt         3     +0.7956   +0.7921          +0.9043
+tt         4     +0.6407   +0.6217          +0.7476
+tt         5     +0.8887   +0.8852          +1.0349
+slow_cold  1     +1.2694   +1.2809
+slow_cold  2     +0.1757   +0.1718
+slow_cold  3     +1.5175   +1.5130
+slow_cold  4     +1.0491   +1.0295
+=========  ====  ========  ===============  =====================
+
+The sample stays within 20 uV of the full bisection, the width of their brackets, and reads 0.09 to
+0.15 mV below ``bench/offset.sp``, as the full bisection does, because the bench strobes every 40 ns
+and the kick of its previous strobe is still decaying on inn. Over the five tt seeds the sigma was
+0.635, 0.641 and 0.649 mV for the three.
+
+``python3 scripts/model_bench.py`` ran at tt by hand, before (commit 6967399, 30 samples) and after
+(commit 1cedb8d, 60 samples) side by side on the loaded machine, so both saw the same load:
+
+==============================  ===========  ===========
+                                30 samples   60 samples
+==============================  ===========  ===========
+offset runs (nominal, samples)  438 s        337 s
+whole bench                     12.1 min     10.3 min
+offset sigma                    1.405 mV     1.428 mV
+==============================  ===========  ===========
+
+On seeds 1 to 30, which both runs drew, the samples differed by at most 16 uV, and their sigma was
+1.405 and 1.408 mV. The delay line's trim search took 167 s in both.
 
 The first model fault crashed the bank's block run
 --------------------------------------------------

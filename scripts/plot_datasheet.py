@@ -68,10 +68,8 @@ def held_against_code(out, picture):
         curve.plot(line, [model_held(parameters, trim, code) for code in line], "-", color=COLOURS[corner],
                    linewidth=0.8, label=f"{corner}, model")
         # The model fires the same nine frames in sequence, as the bench did, so the carried state counts.
-        pulser, differences = plant.Plant(parameters, {"vbat": 3.6}), []
-        for frame, (code, volts) in enumerate(zip(codes, held)):
-            pulser.fire(calibration.SETTLE_S + frame * calibration.FRAME_S, search.TOP_LEVEL, int(code), trim + search.TAP_BASE)
-            differences.append(1e3 * (pulser.last["held_v"] - volts))
+        fired = calibration.frames_held(parameters, {"vbat": 3.6}, trim, codes)
+        differences = [1e3 * (model_v - volts) for model_v, volts in zip(fired, held)]
         residual.plot(np.asarray(codes) + 0.3 * (offset - 1), differences, "o", color=COLOURS[corner], label=corner)
     curve.axhline(30.0, color="grey", linewidth=0.5)
     curve.set_xlabel("30 V search code (fine steps)")
@@ -107,11 +105,15 @@ def levels_error(out, picture):
     save(figure, picture)
 
 
+def model_blocks(out):
+    """The block parameters of the model bench at each corner, in the order of CORNERS."""
+    return [(corner, load_json(run_folder(out, "model", corner) / "block_parameters.json")) for corner in CORNERS]
+
+
 # COMPARATOR OFFSET
 def offset_histogram(out, picture):
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
-    for corner in CORNERS:
-        parameters = load_json(run_folder(out, "model", corner) / "block_parameters.json")
+    for corner, parameters in model_blocks(out):
         samples = parameters.get("offset_samples_mv")
         if not samples:
             raise PlotError(f"the {corner} model run kept no offset samples")
@@ -126,8 +128,7 @@ def offset_histogram(out, picture):
 # DELAY STEPS
 def delay_steps(out, picture):
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
-    for corner in CORNERS:
-        parameters = load_json(run_folder(out, "model", corner) / "block_parameters.json")
+    for corner, parameters in model_blocks(out):
         delays = np.asarray(parameters["tap_delay_ns"])
         steps = [*np.diff(delays), 20.0 - (delays[3] - delays[0])]
         axes.plot(range(1, 5), steps, "o-", color=COLOURS[corner], label=f"{corner}, trim {parameters['delay_trim']}")

@@ -77,6 +77,20 @@ def test_seed_is_changed_on_option_lines_only():
     assert ".options reltol=1e-4 seed=4 method=gear reltol=1e-4" in lines
 
 
+# HEADER PARAMETERS
+
+def test_battery_is_read_from_either_header():
+    assert blocks.header_parameter(TOOL_HEADER + ".param vbat=4.2\n.param vref=1.0\n", "vbat") == 4.2
+    assert blocks.header_parameter(HAND_HEADER.replace(".temp 27", ".param vbat=3.0 vref=1.0\n.temp 27"), "vbat") == 3.0
+
+
+@pytest.mark.parametrize("lines", ["", ".param vbatt=3.6", "* .param vbat=3.6", ".param vbat={3.6*x}",
+                                   ".param vbat=3.6\n.param vbat=4.2"])
+def test_missing_or_garbled_battery_fails(lines):
+    with pytest.raises(ParameterError):
+        blocks.header_parameter(TOOL_HEADER + lines, "vbat")
+
+
 def test_quoted_library_path_is_understood():
     text = blocks.mismatch_header(HAND_HEADER.replace(f"{MODELS}/cornerRES.lib", f'"{MODELS}/cornerRES.lib"'), 2)
     assert f'.lib "{MODELS}/cornerRES.lib" res_typ_mismatch' in text.splitlines()
@@ -251,4 +265,38 @@ def test_offset_run_that_keeps_failing_fails(monkeypatch, message):
 
     monkeypatch.setattr(simulate, "run", run)
     with pytest.raises(simulate.SimulationError):
+        blocks.offset(setting(), 0.8, repeated=[])
+
+
+def test_sample_bisects_about_the_centre_without_end_trials():
+    control = blocks.offset_control(0.8, 0.1, 0.8 - 0.5e-3, blocks.SAMPLE_SPAN_V, blocks.SAMPLE_STEPS, blocks.SAMPLE_TIMING)
+    assert "let low = 0.7915" in control and "let high = 0.8075" in control
+    assert "let step = 2" in control and f"while step < {blocks.SAMPLE_STEPS + 2}" in control
+    assert "find v(dec) at=28n" in control and "tran 0.1n 30n 0 0.1n" in control and "at=2.5n" in control
+    assert "pulse(0 {vdd} 2.9n 200p 200p 45n 200n)" in blocks.offset_body(0.8, blocks.SAMPLE_TIMING)
+    full = blocks.offset_control(0.8)
+    assert "let step = 0" in full and "find v(dec) at=70n" in full and "let low = 0.736" in full
+    assert "tran 0.1n 75n 0 0.1n" in full and "at=9.5n" in full
+
+
+def test_sample_outside_its_span_is_run_over_the_full_span(monkeypatch):
+    decks = []
+
+    def run(setting, name, deck):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            return good_offset_run(name).replace("result_ends = 2", "result_ends = 1")
+        return good_offset_run(name)
+
+    monkeypatch.setattr(simulate, "run", run)
+    repeated = []
+    assert blocks.offset(setting(), 0.8, name="offset_seed7", repeated=repeated, centre_mv=0.2) == pytest.approx(-0.015)
+    assert repeated == ["offset_seed7"]
+    assert [name for name, _ in decks] == ["offset_seed7", "offset_seed7_full"]
+    assert "let step = 2" in decks[0][1] and "let step = 0" in decks[1][1]
+
+
+def test_full_span_outside_fails(monkeypatch):
+    monkeypatch.setattr(simulate, "run", lambda setting, name, deck: good_offset_run(name).replace("result_ends = 2", "result_ends = 0"))
+    with pytest.raises(simulate.SimulationError, match="outside"):
         blocks.offset(setting(), 0.8, repeated=[])
