@@ -10,9 +10,7 @@ import simulate
 
 FRAMES = 9
 HELD_LIMIT_V = 2e-3
-# A chgtol of 0.1 pC halves the whole circuit's time points, but startup stopped with it in the bench
-# pulser's body diode, so the whole-circuit runs keep the default until the pulser is fixed.
-SOLVERS = {"reference": simulate.SOLVER, "candidate": [*simulate.SOLVER, "option chgtol=1e-13"]}
+SOLVERS = {"reference": simulate.DEFAULT_SOLVER, "candidate": simulate.SOLVER}
 
 
 class AccuracyError(ValueError):
