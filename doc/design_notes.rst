@@ -358,15 +358,50 @@ the core configuration.
   lengths alone still gave 8.02 and 8.29 fF, which moved the offset by -1.0 mV on four seeds compared.
   The two DI lines now swap rows at the centre, for 8.38 and 8.46 fF.
 
-Offset sigma fell with the split input pair
--------------------------------------------
+Offset sigma of the split and the whole input pair
+--------------------------------------------------
 
-The first CI run read an offset sigma of 2.03 mV over 30 samples at tt. With each input device drawn
-as two parallel halves for the common-centroid quad, the schematic read 1.40 mV and the extraction
-1.35 mV over the same 30 seeds (``signoff sim ... offset --corner tt --samples 30``, with and without
-``--schematic``). Two halves of half the area should match one whole device, and 0.69 of the old figure
-is an unlikely draw at 30 samples. We have not found the cause. Samples can't be paired between the
-two netlists, because the extraction orders the devices differently and so draws differently.
+The first CI run read an offset sigma of 2.03 mV over 30 samples at tt with one device a side. With
+each input device drawn as two parallel halves for the common-centroid quad, the schematic read
+1.40 mV and the extraction 1.35 mV over the same 30 seeds. This note first took that as an unexplained
+fall. The kit draws mismatch for each instance with sigmas that scale as one over the root of the
+instance's area, so two halves in parallel should match as one device of their total area, and the
+absolute width term even favours the whole device slightly.
+
+``make offset-pairs`` runs ``offset`` at tt on the schematic with seeds 1 to 60, once on the comparator
+as drawn and once on a scratch copy in which each side's two halves are merged into one 6 um device
+(``scripts/offset_pairs.py whole-pair``). The same seed draws differently in the two netlists, so the
+two sets of samples are independent. The intervals are the chi-square 95% intervals of a sigma, and
+the p value is that of a two-sided F test of equal variance (``build/run/offset_pairs.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair
+     - Samples
+     - Sigma (mV)
+     - 95% interval (mV)
+     - Mean (mV)
+   * - two halves a side (as drawn)
+     - 60
+     - 1.422
+     - 1.205 to 1.734
+     - +0.31
+   * - one device a side
+     - 60
+     - 1.888
+     - 1.600 to 2.302
+     - +0.12
+
+- On these seeds the whole pair reads 1.33 times the split pair, with p = 0.031. The kit's model has no
+  term that would make the split pair better, so we read this as a draw that is unusual at 5% but not
+  at 1%, not as a property of the circuit. More seeds would be needed to settle it, and no cause in the
+  circuit was found.
+- Both intervals are about 20% wide at 60 samples, and a sigma from 30 samples is known only to about
+  -20% to +34%. The row's 1.35 mV over 30 extracted samples (interval 1.08 to 1.81 mV) lies inside the
+  split pair's interval, so the row and the 60-seed run agree.
+- The model now takes its offset sigma from 60 samples, and the README gives the row's interval beside
+  its sigma.
 
 Levels moved by the floating bottom plates
 ------------------------------------------
@@ -748,10 +783,62 @@ reference took 15.3 minutes and the candidate 8.5.
   scripts/startup.py``) ran the trim search, the settle frame, the 40 search frames and three of the
   four operating pulses in 29.2 minutes, about 3.3 us of circuit time a minute on a shared machine, and
   then stopped with "Timestep too small" at 100.57 us, in the bench pulser's body diode (``dlow``),
-  during the 30 V pulse at 3.0 V. The cause was not isolated. It is the third stop in the bench
-  pulser's diodes (notes above), so the bench core needs better-behaved equations first.
-- The whole-circuit runs therefore keep ngspice's default chgtol, and ``make accuracy-check`` keeps the
-  comparison with 0.1 pC for the next attempt. The goal of twice the rate is not met. The best figure
-  was 1.95 times on the deck of ``make rate``, with the option that startup did not survive. The block
-  benches ``delay_taps`` and ``delay_wake`` were not rerun, because no netlist changed and they do not
-  use the whole circuit's solver options.
+  during the 30 V pulse at 3.0 V. Short decks of the last two operating pulses (stored code 129, 131
+  and 133, battery stepped from 4.2 to 3.0 V) ran through with the option, so the stop could not be
+  reproduced in a short run.
+- Cause, as far as it was found: the inductor's supply end ``la`` had no capacitance of its own, only
+  the two behavioural switches and the inductor, so every charge and transfer edge was decided by the
+  switches' conductance alone. A real switch pair puts its junctions there, as the energy recycling
+  will need anyway. Fix: ``cla`` of 20 pF on ``la`` in the bench pulser. With it and chgtol at 0.1 pC (the
+  tree of ee8bf8e with both changes, the same circuit and solver as c111833), a
+  hand run of ``startup`` at tt ran through in 34.9 minutes on a machine shared with about eight other
+  runs, with ``drift_errors`` = 0, and hand runs of ``calibrate`` at slow_cold and fast_hot ran their
+  30 V searches through (+0.0088 V and -0.0997 V, schematic blocks). The whole-circuit runs now keep
+  chgtol at 0.1 pC (``SOLVER`` in ``scripts/simulate.py``).
+- That hand run simulates the bank from its schematic, whose groups are sized for the extracted load
+  of the unselected bottom plates (note Levels moved by the floating bottom plates). Its levels read
+  -0.809, -0.778, -0.706, -0.409 and +0.019 V from 10 to 30 V, against the extracted bank's figures in
+  CI.
+- The block benches ``delay_taps`` and ``delay_wake`` were not rerun, because no netlist changed and
+  they do not use the whole circuit's solver options.
+
+The 30 V search under mismatch
+------------------------------
+
+The levels row puts the comparator's offset into the model at three sigma, and the transistor rows run
+without mismatch. ``make mismatch-30v`` (``scripts/mismatch_30v.py``) runs the ``calibrate`` 30 V search
+at tt with the kit's mismatch models on and seeds 1 to 6, one ngspice thread a run, every block from its
+schematic. The trim is found once without mismatch (33) and held, because the offset stays untrimmed.
+The run of commit c111833:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Final code
+     - Ninth pulse minus 30 V (V)
+   * - 1
+     - 131
+     - +0.024
+   * - 2
+     - 130
+     - -0.100
+   * - 3
+     - 131
+     - +0.012
+   * - 4
+     - 131
+     - -0.007
+   * - 5
+     - 131
+     - -0.002
+   * - 6
+     - 130
+     - -0.096
+
+- Every seed lies within the row's +-0.6 V, the largest error being -0.100 V. The six errors have a
+  mean of -0.028 V and a sigma of 0.055 V, which is 1.48 mV at the comparator (26.7 mV for each volt
+  of the 30 V level), next to the offset sigma of 1.42 mV over 60 seeds.
+- Six seeds give a sigma only to within about a factor of 2, and the codes differ by one fine step, so
+  the errors also hold the quantization of about 0.12 V. The model's offset term at three sigma of
+  1.42 mV is 0.16 V, which covers the spread seen here.

@@ -122,6 +122,8 @@ test. These targets run outside CI, and their last results are in the documents:
 | `make model-sweep` | the model with battery in 0.1 V steps and L and C0 in 5% steps at every corner | `doc/datasheet.rst` |
 | `make rate` | 1.2 us of the whole circuit from reset at tt, with the time points and seconds of `rusage all` | `doc/design_notes.rst` |
 | `make accuracy-check` | the 30 V search at tt with the whole-circuit solver options and with ngspice's default chgtol | `doc/design_notes.rst` |
+| `make offset-pairs` | `offset` at tt with 60 seeds on the split input pair and on a whole-device pair in a scratch copy | `doc/design_notes.rst` |
+| `make mismatch-30v` | the 30 V search at tt with the kit's mismatch on six fixed seeds, at the trim found without mismatch | `doc/design_notes.rst` |
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` runs it whole
 on `signoff/ampcal.toml` (the whole circuit, kind models) and, beside it, on `signoff/ampcal_core.toml`
@@ -156,22 +158,24 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 
 ## Simulation rate and CI time
 
-Inside each use of the delay line the time step is set by ngspice's charge floor on the small
-switching nodes, not by one node (design notes). With chgtol at 0.1 pC the 1.2 us deck of `make rate`
-(reset at tt, hand header, the settle frame's first two trim trials) took 1003 accepted and 363
-rejected time points and 31.5 s of analysis on the tree of 3c0f3d1, against 2181, 891 and 61.5 s for
-the tree of 6967399 run beside it on the same machine, and the 30 V search of `make accuracy-check`
-kept every code within 1.4 mV. A hand run of `startup` with the option stopped in the bench pulser's
-body diode at 100.57 us, so the whole-circuit runs keep the default, and the rate is still that of the
-CI run below.
+Inside each use of the delay line the time step was set by ngspice's charge floor on the small
+switching nodes (delay stages, pickoffs, the kit flop, the buffers), not by one node (design notes).
+The whole-circuit runs therefore set chgtol to 0.1 pC, which leaves every node that holds a decided
+voltage (att, vth and the pulser) on its relative tolerance, and the bench pulser's `la` node has the
+20 pF of its switch junctions. Run side by side on the same machine, the 1.2 us deck of `make rate`
+(reset at tt, hand header, the settle frame's first two trim trials) took:
 
-The CI figures are from the run of 85e1b01, before the change. There `startup` (trim search, settle
-frame, 40 search frames, four operating pulses 5 us apart) was the longest bench at 40.7 minutes. The
-run also took the model bench (10.5 to 11.5 minutes a corner), `calibrate` with the model's block runs
-(21 minutes a corner), the flow and the three planted faults of the whole circuit (1020 s after the
-rows), so CI took 3482 s (58 minutes) on eight cores against an aim of 30. This stands in
-`signoff/pending` as `ci_time`.
+| tree | accepted points | rejected points | analysis time |
+|---|---|---|---|
+| 6967399 (before) | 2181 | 891 | 101.1 s |
+| c111833 (after) | 1003 | 363 | 51.7 s |
 
+That is 2.17 times fewer points but 1.95 times the rate, short of the goal of twice. The 30 V search
+of `make accuracy-check` kept every code and decision with and without the option (design notes).
+
+CI_FIGURES
+
+## Notes on the benches
 ## Notes on the benches
 
 - The 50 MHz clock and the reset of the whole-circuit benches are made inside Icarus, next to the logic
