@@ -178,3 +178,69 @@ added to ``signoff/pending``.
   corner alone, as expected of a capacitive divider.
 - The string's off current reaches 125 nA hot, the largest part of the power-down leakage. The average
   current row is held at tt only.
+
+Reference wake-up
+-----------------
+
+``ref_wake`` joined ``make crossed`` later. It wakes the string at taps 3, 52 and 91 from a hold at
+0 V and at 1.0 V and gives the last entry into the 0.3 mV band. The figures below come from
+``signoff sim bench/crossed.toml ref_wake`` at the nine corners on commit 5e0f455, with the generated
+string, which the hand-written one equals device for device.
+
+.. list-table:: Slowest settling of the reference (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Tap 3 from 0 V
+     - Tap 3 from 1.0 V
+     - Tap 52, slower rail
+     - Tap 91, slower rail
+   * - ff_hot_low
+     - 238.0
+     - 300.9
+     - 238.9
+     - 127.9
+   * - ss_hot
+     - 383.8
+     - 443.5
+     - 333.4
+     - 158.7
+   * - ff_cold
+     - 229.8
+     - 294.4
+     - 239.7
+     - 129.1
+   * - sf_low
+     - 307.2
+     - 361.5
+     - 273.3
+     - 141.4
+   * - sf_high
+     - 277.7
+     - 338.7
+     - 275.5
+     - 142.5
+   * - fs_low
+     - 302.1
+     - 363.8
+     - 281.7
+     - 142.7
+   * - fs_high
+     - 275.5
+     - 337.9
+     - 278.6
+     - 144.4
+   * - ss_fast_passives
+     - 355.0
+     - 416.9
+     - 265.2
+     - 131.9
+   * - ff_slow_passives
+     - 319.8
+     - 381.7
+     - 302.9
+     - 155.3
+
+Tap 3 from 1.0 V is the slowest case at every corner, and ss_hot the slowest corner at 443.5 ns. The
+locked slow_cold corner is slower still (529.8 ns), and it sets the reference's lead of 700 ns, so the
+crossed corners keep at least 58% to spare.

@@ -23,7 +23,10 @@ failing case they showed, its severity, the fix taken into the plan, and the tes
        datasheet states the Q condition. The model carries the C0 and motional state frame to frame.
      - ``calibrate`` fires the final code alone after the search and prints ``alone_minus_ninth_v``
        at every corner. The model (``model/plant.py``) runs the 40 search frames on one transducer
-       state, and ``tests/test_model.py`` checks that a frame after another differs from one alone.
+       state, with the inductor's freewheel through the low-side body diode carried into the next
+       charge, and ``tests/test_model.py`` checks that a frame after another differs from one alone.
+       The own row ``model_frames`` holds the model within 20 mV of the transistors on every one of
+       ``calibrate``'s nine frames at every corner.
    * - R2
      - A reset during the first 30 V trial at 4.2 V leaves the transducer at 35.5 V, the restarted
        search keeps the top bit, and the next dump pulls att to -0.95 V.
@@ -54,7 +57,9 @@ failing case they showed, its severity, the fix taken into the plan, and the tes
      - medium to high
      - vth must settle a full step from 0 V or 1.0 V to 0.3 mV within 1 us at the slow corner. Kickback
        is systematic and absorbed by the trim.
-     - ``wakeup`` starts from a hold at 0 V and at 1.0 V at every corner.
+     - ``wakeup`` starts from a hold at 0 V and at 1.0 V at every corner. ``ref_wake`` settles taps 3,
+       52 and 91 from either rail at every corner (own row ``ref_wake_lead``), and ``make crossed``
+       runs it at the nine crossed corners.
    * - R6
      - The decision was to be read 40 ns after the strobe, the same as the comparator's decision time
        at 1 mV, so the SR latch could still hold the previous frame's decision.
@@ -143,7 +148,8 @@ circuit and the plan for the step. Its findings follow.
      - The lock lists ``startup``'s rows first, the two configurations run side by side, the production
        trim run skips the settle frame, and the drift pulses of ``startup`` are 5 us apart.
      - CI wall time recorded in the README, and ``ci_time`` in ``signoff/pending`` while it exceeds the
-       aim.
+       aim. ``make rate`` measures the whole circuit's time points side by side, and ``make
+       accuracy-check`` guards the solver option that halved them.
    * - R15
      - With a two-flop synchroniser ``level`` was read two or three clocks after the request, so a host
        that changed it one clock after a one-clock request got the new level.

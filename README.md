@@ -77,14 +77,22 @@ copy of the project gave a levels figure of 1.59 V at tt (`levels_error`). The l
 configuration moves one unit of the bank to the wrong group (LVS). The logic fault keeps a trial bit on
 an invalid decision, and the logic testbench found 35 failures with it.
 
-No row stands unmet, so none is carried as out of reach after three recorded attempts. The one item in
-`signoff/pending` is `ci_time`: CI runs longer than its 30-minute aim (below).
+No row of the specification stands unmet, so none is carried as out of reach after three recorded
+attempts. `signoff/pending` holds three items of the project's own: `ci_time` (CI runs longer than its
+30-minute aim, below), `rate_goal` (the whole circuit runs 1.95 times faster than before, short of the
+goal of twice, after three recorded attempts) and `recycle` (the energy-recycling calibration that the
+specification announces is not built yet).
 
 Runs outside CI, each recorded in the design notes: a reset inside the first 30 V charge left 0.0000 V on
 the transducer when the restarted search released `dump` (`make reset-run`); the 30 V search at 3.0 V
 with L and C0 at +20% ended on code 235, 0.05 V low, with no `range_err` (`make weak-30v`); and the
 offset sigma was 1.24 mV at slow_cold and 1.44 mV at fast_hot, but 3.06 mV at slow_cold with the common
-mode at tap 91 (`make offset-corners`). Every block worked at the nine crossed corners (`make crossed`).
+mode at tap 91 (`make offset-corners`). Every block worked at the nine crossed corners (`make crossed`),
+where the reference's slowest wake was 443 ns (tap 3 from 1.0 V at ss_hot). With 60 seeds at tt on
+the schematic, the offset sigma was 1.42 mV (95% interval 1.21 to 1.73 mV) for the split input pair
+and 1.89 mV (1.60 to 2.30 mV) for a whole-device pair in a scratch copy (`make offset-pairs`). The
+30 V search at tt with the kit's mismatch on six seeds, at the trim found without mismatch, ended on
+codes 130 and 131 with errors from -0.100 to +0.024 V (`make mismatch-30v`).
 
 | layout | |
 |---|---|
