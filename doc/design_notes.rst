@@ -779,6 +779,11 @@ reference took 15.3 minutes and the candidate 8.5.
      - 30.0159
      - 30.0167
 
+``make accuracy-check`` ran again on commit c111833, with the pulser's ``la`` capacitance (below) in
+both runs. Both found trim 33 with the same trials, every frame fired the same code with the same
+decision, and the largest difference was 1.26 mV (frame 8, 30.0162 against 30.0175 V). The reference
+took 22.6 minutes and the candidate 13.7, beside other runs.
+
 - Startup stopped with the option. A hand run of ``startup`` at tt on 3c0f3d1 (``python3
   scripts/startup.py``) ran the trim search, the settle frame, the 40 search frames and three of the
   four operating pulses in 29.2 minutes, about 3.3 us of circuit time a minute on a shared machine, and
