@@ -847,3 +847,28 @@ The run of commit c111833:
 - Six seeds give a sigma only to within about a factor of 2, and the codes differ by one fine step, so
   the errors also hold the quantization of about 0.12 V. The model's offset term at three sigma of
   1.42 mV is 0.16 V, which covers the spread seen here.
+
+The freewheel at the weak end of the 30 V level
+-----------------------------------------------
+
+With the inductor's freewheel in the model (note The model started each charge with the inductor at
+rest), the model bench of the CI
+run of commit 00f48cf read ``levels_error`` = 0.943, 0.867 and 0.945 V at tt, slow_cold and fast_hot,
+against 0.383, 0.375 and 0.359 V before. The row's 1.0 V still holds, but the stretch row's 0.6 V does
+not. Every corner's worst case is the 30 V level at 3.0 V with L and C0 at +20%, where the search ends
+on code 238 or 239 with the offset at +3 sigma.
+
+- Cause: after a long charge the transfer leaves lx ringing with more energy, and the inductor drains
+  it through the low-side body diode for most of a microsecond, so the next frame's charge starts with
+  current still flowing backwards. The search frames of the weak end then each hold about 0.75 V less
+  than the same code fired from rest, and the search keeps a code that an operating pulse, fired alone,
+  takes higher. From the block parameters of that run at tt, the model's weak end (3.0 V, L and C0 at
+  +20%, nominal top capacitor and no offset) ends on code 235, the code that ``make weak-30v`` found on
+  transistors. The model holds 29.90 V with the code fired in a second search frame and 30.66 V with
+  it fired from rest.
+- The earlier model started each charge from zero current, so its 0.38 V was optimistic at the weak
+  end. At 3.6 V with nominal L and C0 the two firings differ by 2 mV, as the ``calibrate`` row of the
+  alone pulse shows.
+- Not fixed here. The cure belongs to the bench core, whose dump leaves the inductor to the clamped body
+  diode (the 200 ohm on lx carries only a few mA beside it), and the energy recycling rebuilds that path
+  next. The stretch row stands in ``signoff/pending``.

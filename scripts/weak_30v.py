@@ -23,6 +23,14 @@ def main():
     print(f"weak30_range_err = {int(final.code in (0, 255))}")
     print(f"weak30_error_v = {searched[8].held_v - 30.0:.4f}")
 
+    # The same code fired alone, as an operating pulse fires it, with no frame before it
+    logic = simulate.compile_logic(setting, "alone30", "frames30", [("ALONE_CODE", final.code)])
+    alone = calibrate.held_frames(setting, "alone30", logic, trim, 1, CASE)
+    if len(alone) != 1 or alone[0].code != final.code:
+        raise simulate.SimulationError("the code fired alone did not fire once")
+    print(f"weak30_alone_error_v = {alone[0].held_v - 30.0:.4f}")
+    print(f"alone_minus_ninth_v = {alone[0].held_v - searched[8].held_v:.4f}")
+
 
 if __name__ == "__main__":
     simulate.bench_main("weak_30v", main)
