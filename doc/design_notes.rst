@@ -852,9 +852,8 @@ The freewheel at the weak end of the 30 V level
 -----------------------------------------------
 
 With the inductor's freewheel in the model (note The model started each charge with the inductor at
-rest), the model bench of the CI
-run of commit 00f48cf read ``levels_error`` = 0.943, 0.867 and 0.945 V at tt, slow_cold and fast_hot,
-against 0.383, 0.375 and 0.359 V before. The row's 1.0 V still holds, but the stretch row's 0.6 V does
+rest), the model bench of the CI run of commit 00f48cf read ``levels_error`` = 0.943, 0.867 and 0.945 V
+at tt, slow_cold and fast_hot, against 0.383, 0.375 and 0.359 V before. The row's 1.0 V still holds, but the stretch row's 0.6 V does
 not. Every corner's worst case is the 30 V level at 3.0 V with L and C0 at +20%, where the search ends
 on code 238 or 239 with the offset at +3 sigma.
 
