@@ -10,7 +10,7 @@ import simulate
 
 FRAMES = 9
 HELD_LIMIT_V = 2e-3
-SOLVERS = {"reference": simulate.DEFAULT_SOLVER, "candidate": simulate.SOLVER}
+SOLVERS = {"reference": simulate.DEFAULT_SOLVER, "candidate": simulate.CANDIDATE_SOLVER}
 
 
 class AccuracyError(ValueError):

@@ -26,9 +26,9 @@ def read_rusage(log):
     return figures
 
 
-def deck(setting, logic, steps_file=None):
+def deck(setting, logic, steps_file=None, solver=None):
     """The whole circuit from reset at the setting's corner, with `rusage all` after the transient."""
-    control = [*simulate.SOLVER, f"tran 1n {STOP_S:g} 0 20n"]
+    control = [*(solver or simulate.SOLVER), f"tran 1n {STOP_S:g} 0 20n"]
     if steps_file:
         control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {steps_file} v(xip.stop)"]
     control.append("rusage all")
@@ -38,12 +38,14 @@ def deck(setting, logic, steps_file=None):
 def main():
     parser = argparse.ArgumentParser(description="Time points and seconds of a 1.2 us whole-circuit run from reset")
     parser.add_argument("--steps", action="store_true", help="also write the accepted time points to rate_steps.txt")
+    parser.add_argument("--candidate", action="store_true", help="with the candidate solver options of make accuracy-check")
     arguments = parser.parse_args()
 
     setting = simulate.Setting("rate")
     logic = simulate.compile_logic(setting, "rate_logic")
     started = time.monotonic()
-    log = simulate.run(setting, "rate", deck(setting, logic, "rate_steps.txt" if arguments.steps else None))
+    log = simulate.run(setting, "rate", deck(setting, logic, "rate_steps.txt" if arguments.steps else None,
+                                         simulate.CANDIDATE_SOLVER if arguments.candidate else None))
     figures = read_rusage(log)
     print(f"accepted_points = {figures['accepted']:.0f}")
     print(f"rejected_points = {figures['rejected']:.0f}")

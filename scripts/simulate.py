@@ -130,12 +130,13 @@ def run(setting, name, deck, minutes=30):
 # The operating point of the whole circuit failed at slow_cold, gmin and source stepping included.
 # A 100 Gohm shunt on every node settles it (1 Tohm did not at the trim search, 10 Gohm did). It adds
 # about 10 pA a node, which the idle current of the current bench includes.
-# A charge below chgtol is held to reltol times chgtol a step, and the default of 10 fC set the step of
-# every small switching node in the delay line, the flop and the buffers. At 0.1 pC each node that holds
-# a decided voltage (att, vth on its hold capacitor, the pulser) stays on the relative tolerance.
-# make accuracy-check compares the 30 V search with and without it.
+# A charge below chgtol is held to reltol times chgtol a step, and the default of 10 fC sets the step
+# of every small switching node in the delay line, the flop and the buffers. At 0.1 pC the time points
+# halve, but wakeup at fast_hot stopped with it, so the whole-circuit runs keep the default and make
+# accuracy-check and make rate keep the candidate (design notes).
 DEFAULT_SOLVER = ["option klu", "option rshunt=1e11"]
-SOLVER = [*DEFAULT_SOLVER, "option chgtol=1e-13"]
+SOLVER = DEFAULT_SOLVER
+CANDIDATE_SOLVER = [*DEFAULT_SOLVER, "option chgtol=1e-13"]
 
 
 def traces_control(stop_s, table, step_s=1e-9, extra=()):
