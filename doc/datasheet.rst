@@ -169,8 +169,11 @@ Conditions of use
 Performance
 -----------
 
-Each row is the specification's limit and the figure at each corner, from the CI run of commit
-85e1b01 (``make test`` in a fresh clone, in which both configurations ended SIGNOFF PASS). Figures
+Each row is the specification's limit or the project's own, with the figure at each corner from the CI
+run of commit 00f48cf (``make test`` in a fresh clone), and ``wakeup``, ``average_current``,
+``startup_levels`` and ``drift_flag`` from ``signoff sim`` runs of commit 9fb9d82. Commit 00f48cf ran
+the whole circuit with chgtol at 0.1 pC, and its ``wakeup`` stopped at fast_hot, so 9fb9d82 took the
+option back (README, Simulation rate and CI time). Figures
 marked *extracted* come from whole-circuit or block benches with the comparator and the bank simulated
 from their capacitance-only extraction and the reference string, the delay line and the kit's buffers
 from their schematics. Figures marked *model* come from the Python model, whose block parameters the
@@ -188,21 +191,21 @@ same bench simulated on that netlist at the corner.
      - From
    * - 30 V level after eight pulses (``cal30_error``)
      - +-0.6 V
-     - -0.098 V
+     - -0.097 V
      - +0.009 V
-     - +0.008 V
+     - +0.011 V
      - extracted
    * - Five levels over battery, L, C0, top capacitor and +-3 sigma offset (``levels_error``)
      - 1.0 V
-     - 0.383 V
-     - 0.375 V
-     - 0.359 V
+     - 0.943 V
+     - 0.867 V
+     - 0.945 V
      - model
    * - The same, stretch row (``levels_error_stretch``)
      - 0.6 V
-     - 0.383 V
-     - 0.375 V
-     - 0.359 V
+     - 0.943 V (missed)
+     - 0.867 V (missed)
+     - 0.945 V (missed)
      - model
    * - Model's final 30 V code minus the transistors' (``model_agreement``)
      - +-1 fine step
@@ -212,7 +215,7 @@ same bench simulated on that netlist at the corner.
      - model and extracted
    * - Five levels after the power-up search (``startup_levels``)
      - 1.0 V
-     - 0.099 V
+     - STARTUP_V
      - 
      - 
      - extracted
@@ -224,13 +227,25 @@ same bench simulated on that netlist at the corner.
      - extracted
    * - Power-down to first valid comparison (``wakeup``)
      - 1000 ns
-     - 908 ns
-     - 911 ns
-     - 907 ns
+     - 708 ns
+     - 711 ns
+     - 707 ns
      - extracted
+   * - Model's held voltage minus the transistors' over the nine 30 V frames (``model_frames``)
+     - 20 mV
+     - 4.4 mV
+     - 5.6 mV
+     - 4.4 mV
+     - model, extracted
+   * - Slowest wake of the reference from a rail, taps 3, 52 and 91 (``ref_wake_lead``)
+     - 538 ns
+     - 344.8 ns
+     - 529.7 ns
+     - 294.8 ns
+     - schematic
    * - Comparator offset sigma, 30 samples at 0.8 V (``offset_sigma``)
      - 3 mV
-     - 1.35 mV
+     - 1.35 mV (95% interval 1.08 to 1.82 mV)
      - 
      - 
      - extracted
@@ -242,7 +257,7 @@ same bench simulated on that netlist at the corner.
      - extracted
    * - Average analog and reference current at 10 kHz (``average_current``)
      - 1 uA
-     - 0.414 uA
+     - 0.379 uA
      - 
      - 
      - extracted
@@ -284,13 +299,13 @@ same bench simulated on that netlist at the corner.
      - RTL
    * - Setup and hold slack, slow corner (``flow_setup_slow``, ``flow_hold_slow``)
      - 0 ns
-     - 4.95 / 0.33 ns
+     - 4.94 / 0.32 ns
      - 
      - 
      - routed
    * - Setup and hold slack, fast corner (``flow_setup_fast``, ``flow_hold_fast``)
      - 0 ns
-     - 5.57 / 0.094 ns
+     - 5.56 / 0.093 ns
      - 
      - 
      - routed
@@ -311,13 +326,12 @@ Main curves
 
 Runs named with the curves:
 
-- A: ``signoff sim signoff/ampcal.toml calibrate`` at the three corners on commit 9d6efd2, which gave
-  the same figures as the CI run.
-- B: ``signoff sim signoff/ampcal.toml model`` at the three corners on commit 9d6efd2, the same as the
-  CI run.
+- A: ``calibrate`` at the three corners in the CI run of commit 00f48cf (whole circuit with chgtol at
+  0.1 pC).
+- B: ``model`` at the three corners in the CI run of commit 00f48cf.
 - C: the CI run of commit fb58c5b. The circuits have not changed since, only the bench pulser's body
   diode (design notes).
-- D: ``signoff sim signoff/ampcal.toml current`` at tt on the tree of commit 36384b7.
+- D: ``signoff sim signoff/ampcal.toml current`` at tt on commit 9fb9d82.
 
 The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``offset``, ``delay``,
 ``current``), ``scripts/plot_startup.py`` and ``scripts/plot_layout.py`` from the runs named with them.
@@ -327,8 +341,8 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``o
    Held transducer voltage at every frame of the 30 V search and the ninth pulse, on transistors, with
    the model's held voltage from the block parameters of the same bench (run A). The delay line is
    trimmed, so the corners lie on one curve. The right panel gives the model's error when it fires the
-   same nine frames in sequence. It stays within 7 mV but on the frame that follows the 36.9 V trial,
-   where it reaches 172 mV at fast_hot (design notes).
+   same nine frames in sequence, with the inductor's freewheel carried from frame to frame. It stays
+   within 6 mV at every corner (own row ``model_frames``).
 
 .. figure:: levels_error.png
 
@@ -337,10 +351,12 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``o
    ``make model-sweep`` on commit 9d6efd2 (battery in 0.1 V steps, L and C0 in 5% steps, 6318
    conditions a corner). The worst level was 0.382 V off at tt (30 V), 0.415 V at slow_cold (15 V) and
    0.368 V at fast_hot (20 V), with no range error. Solid lines are the highest error, dashed the lowest.
+   This sweep predates the model's freewheel between frames, which puts the 30 V level at 3.0 V with
+   L and C0 at +20% about 0.75 V higher (design notes), and it has not been rerun since.
 
 .. figure:: offset_histogram.png
 
-   Comparator offset, 30 fixed seeds at each corner on the extracted comparator, at the threshold
+   Comparator offset, 60 fixed seeds at each corner on the extracted comparator, at the threshold
    that the corner's trim selects (run B). Each sample is a bisection with one strobe from rest, as
    in a calibration frame.
 
@@ -351,7 +367,7 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``o
 .. figure:: frame_current.png
 
    Analog supply and reference current in one 30 V operating frame at tt (run D). The reference is on
-   for the 45 clocks before the strobe and the delay line's bias for the whole frame.
+   for the 35 clocks before the strobe and the delay line's bias for the whole frame.
 
 .. figure:: startup_tt.png
 

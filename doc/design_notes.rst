@@ -791,15 +791,25 @@ took 22.6 minutes and the candidate 13.7, beside other runs.
   during the 30 V pulse at 3.0 V. Short decks of the last two operating pulses (stored code 129, 131
   and 133, battery stepped from 4.2 to 3.0 V) ran through with the option, so the stop could not be
   reproduced in a short run.
-- Cause, as far as it was found: the inductor's supply end ``la`` had no capacitance of its own, only
-  the two behavioural switches and the inductor, so every charge and transfer edge was decided by the
-  switches' conductance alone. A real switch pair puts its junctions there, as the energy recycling
-  will need anyway. Fix: ``cla`` of 20 pF on ``la`` in the bench pulser. With it and chgtol at 0.1 pC (the
-  tree of ee8bf8e with both changes, the same circuit and solver as c111833), a
-  hand run of ``startup`` at tt ran through in 34.9 minutes on a machine shared with about eight other
-  runs, with ``drift_errors`` = 0, and hand runs of ``calibrate`` at slow_cold and fast_hot ran their
-  30 V searches through (+0.0088 V and -0.0997 V, schematic blocks). The whole-circuit runs now keep
-  chgtol at 0.1 pC (``SOLVER`` in ``scripts/simulate.py``).
+- A first cure: the inductor's supply end ``la`` had no capacitance of its own, only the two
+  behavioural switches and the inductor, so ``cla`` of 20 pF (the switches' junctions) went onto ``la``.
+  With it and chgtol at 0.1 pC (the tree of ee8bf8e with both changes, the circuit and solver of
+  c111833), a hand run of ``startup`` at tt ran through in 34.9 minutes on a machine shared with about
+  eight other runs, with ``drift_errors`` = 0, and hand runs of ``calibrate`` at slow_cold and fast_hot
+  ran their 30 V searches through (+0.0088 V and -0.0997 V, schematic blocks).
+- It was not enough. In the CI run of commit 00f48cf, with both changes, ``wakeup`` from 1.0 V stopped
+  at fast_hot with "Timestep too small" at 2.23 us, at the end of the first operating frame, with no
+  device named. Every other bench of that run passed, ``startup`` among them (40.4 minutes, against
+  40.7 in the CI run of 85e1b01 with the default).
+- The option therefore came out again, with ``cla``, in commit 9fb9d82, and the whole circuit runs
+  with the solver settings and the bench pulser of the earlier CI runs. ``make rate --candidate`` and
+  ``make accuracy-check`` keep the option for the next attempt, which needs a bench pulser whose
+  switches and diodes the solver can take larger steps through.
+- Why ``startup`` as a whole gained so little was not found. Its first 6 us (trim trials of the
+  settle frame and two search frames), cut from that run's deck with the extracted core and run by
+  hand side by side, took 4087 accepted points and 148.5 s with the option against 7637 and 248.3 s
+  without. The machine carried about ten runs during both CI runs, so their times compare only
+  roughly.
 - That hand run simulates the bank from its schematic, whose groups are sized for the extracted load
   of the unselected bottom plates (note Levels moved by the floating bottom plates). Its levels read
   -0.809, -0.778, -0.706, -0.409 and +0.019 V from 10 to 30 V, against the extracted bank's figures in

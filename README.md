@@ -33,40 +33,52 @@ without changing the stored codes.
 
 ## Results
 
-Every row of both configurations is met. The table gives the figure at tt / slow_cold / fast_hot from
-one CI run of commit 85e1b01 in a fresh clone (`.ci/run`, 3482 s), in which both configurations ended
-SIGNOFF PASS and every planted fault was caught. In every transistor run the comparator and the bank are
-simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
-buffers from their schematics. The model takes its block parameters from simulations of the same
-netlist, which its bench runs at the corner. The datasheet (`doc/datasheet.rst`) has the same table for
-an integrator, with the main curves.
+Every binding row of both configurations is met, but CI has not run whole on the final tree. The table
+gives the figure at tt / slow_cold / fast_hot from the CI run of commit 00f48cf in a fresh clone
+(`.ci/run`), with the figures of `wakeup`, `current` and `startup` from `signoff sim` runs of commit
+9fb9d82. Commit 00f48cf set chgtol to 0.1 pC in the whole-circuit runs, and its `wakeup` run from 1.0 V
+stopped at fast_hot with "Timestep too small", so that CI run ended SIGNOFF FAIL on that bench alone.
+Commit 9fb9d82 takes the option back, which returns the whole circuit to the solver settings of the
+earlier CI runs (design notes). The 30 V search ran with the option in the table below; with and
+without it, `make accuracy-check` kept every code and decision and every held voltage within 1.3 mV.
+In every transistor run the comparator and the bank are simulated from their capacitance-only
+extraction, and the reference string, the delay line and the kit buffers from their schematics. The
+model takes its block parameters from simulations of the same netlist, which its bench runs at the
+corner. The datasheet (`doc/datasheet.rst`) has the same table for an integrator, with the main curves.
 
 | row | limit | tt / slow_cold / fast_hot | from |
 |---|---|---|---|
-| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.098 / +0.009 / +0.008 V | extracted |
-| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`, stretch 0.6 V) | 1.0 V | 0.383 / 0.375 / 0.359 V | model |
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.097 / +0.009 / +0.011 V | extracted |
+| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`) | 1.0 V | 0.943 / 0.867 / 0.945 V | model |
+| the same, stretch row (`levels_error_stretch`) | 0.6 V | missed, as above | model |
 | model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted |
-| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.099 V | extracted |
-| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | extracted |
-| wake-up to first valid comparison (`wakeup`) | 1000 ns | 908 / 911 / 907 ns | extracted |
-| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV | extracted |
+| model's held voltage minus the transistors' over the nine 30 V frames (`model_frames`, own row) | 20 mV | 4.4 / 5.6 / 4.4 mV | model, extracted |
+| all five levels after the power-up search (`startup_levels`) | 1.0 V | VERIFY_STARTUP V | extracted |
+| drift flags against the held amplitude (`drift_flag`) | 0 pulses | VERIFY_DRIFT | extracted |
+| wake-up to first valid comparison (`wakeup`) | 1000 ns | 708 / 711 / 707 ns | extracted |
+| slowest wake of the reference from a rail (`ref_wake_lead`, own row) | 538 ns | 344.8 / 529.7 / 294.8 ns | schematic |
+| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV (95% interval 1.08 to 1.82 mV) | extracted |
 | comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 129 / 117 / 143 uV | extracted |
-| average analog current at 10 kHz (`average_current`) | 1 uA | 0.414 uA | extracted |
+| average analog current at 10 kHz (`average_current`) | 1 uA | 0.379 uA | extracted |
 | trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | -0.65 / -9.30 / +9.80% | extracted |
 | strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.4 / 12.1 / 8.9 ns | extracted |
 | largest step between charge times, 0 and 70 C (`fine_step`, own row) | 7 ns | 5.39 / 5.26 / 5.23 ns | schematic |
 | tap error 620 ns after the delay line wakes (`delay_wake`, own row) | 0.5 ns | 0.0007 / 0.0026 / 0.0067 ns | schematic |
 | logic testbench against the model, 25 cases (`logic_bench`) | 0 checks | 0 | RTL |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL |
-| setup / hold slack at the slow Liberty corner (`flow_setup_slow`, `flow_hold_slow`) | 0 ns | 4.95 / 0.33 ns | routed |
-| setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.57 / 0.094 ns | routed |
+| setup / hold slack at the slow Liberty corner (`flow_setup_slow`, `flow_hold_slow`) | 0 ns | 4.94 / 0.32 ns | routed |
+| setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.56 / 0.093 ns | routed |
 | routing violations (`flow_route`) | 0 | 0 | routed |
 
+The levels row rose from 0.38 V to 0.94 V when the model learned the inductor's freewheel between
+frames: at 3.0 V with L and C0 at +20% each 30 V search frame holds about 0.75 V less than the same
+code fired alone (design notes). The row is still met and the stretch row is missed.
+
 The trim found at 27 C was 31 for tt, 14 for the slow process and 53 for the fast one (pins 0 to 63,
-32 nominal), and the delay line's trim 7, 12 and 5. The model found the same trims. Its worst levels
-were 20 V at fast_hot (C0 at -20%, top capacitor at +2.5%, offset at +3 sigma), 10 V at slow_cold
-(4.2 V, L and C0 at -20%, top capacitor at +2.5%, offset at -3 sigma) and 30 V at tt (C0 at -20%, top
-capacitor at -2.5%, offset at -3 sigma), with no range error in any of the 162 conditions of a corner.
+32 nominal), and the delay line's trim 7, 12 and 5. The model found the same trims. Its worst level
+at every corner was 30 V at 3.0 V with L and C0 at +20% and the offset at +3 sigma, on code 238 or
+239, with no range error in any of the 162 conditions of a corner. The model took its offset sigma
+from 60 samples at the tap that the corner's trim selects: 1.33, 1.24 and 1.50 mV.
 The drawn core's configuration passed whole (DRC with zero errors, LVS, both rows, and the planted
 layout fault caught), with areas of 660 um2 for the comparator and 0.103 mm2 for the bank.
 
@@ -166,22 +178,29 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 
 ## Simulation rate and CI time
 
-Inside each use of the delay line the time step was set by ngspice's charge floor on the small
+Inside each use of the delay line the time step is set by ngspice's charge floor on the small
 switching nodes (delay stages, pickoffs, the kit flop, the buffers), not by one node (design notes).
-The whole-circuit runs therefore set chgtol to 0.1 pC, which leaves every node that holds a decided
-voltage (att, vth and the pulser) on its relative tolerance, and the bench pulser's `la` node has the
-20 pF of its switch junctions. Run side by side on the same machine, the 1.2 us deck of `make rate`
-(reset at tt, hand header, the settle frame's first two trim trials) took:
+With chgtol at 0.1 pC, which leaves every node that holds a decided voltage (att, vth and the pulser)
+on its relative tolerance, the 1.2 us deck of `make rate` (reset at tt, hand header, the settle frame's
+first two trim trials) took, run side by side on the same machine:
 
-| tree | accepted points | rejected points | analysis time |
+| tree and solver | accepted points | rejected points | analysis time |
 |---|---|---|---|
-| 6967399 (before) | 2181 | 891 | 101.1 s |
-| c111833 (after) | 1003 | 363 | 51.7 s |
+| 6967399, default chgtol | 2181 | 891 | 101.1 s |
+| c111833, chgtol 0.1 pC | 1003 | 363 | 51.7 s |
 
-That is 2.17 times fewer points but 1.95 times the rate, short of the goal of twice. The 30 V search
-of `make accuracy-check` kept every code and decision with and without the option (design notes).
+That is 1.95 times the rate, short of the goal of twice, and the 30 V search of `make accuracy-check`
+kept every code and decision with the option. But `wakeup` stopped with "Timestep too small" at
+fast_hot in the CI run of 00f48cf, and `startup` took 40.4 minutes there against 40.7 before. The whole
+circuit therefore runs with the default again (commit 9fb9d82), at about 2.5 us of circuit time a
+minute, and `make rate --candidate` and `make accuracy-check` keep the option for the next attempt.
+This stands in `signoff/pending` as `rate_goal`.
 
-CI_FIGURES
+The CI run of 00f48cf took CI_WALL s on eight cores and ended SIGNOFF FAIL on `wakeup` alone, with the
+core configuration SIGNOFF PASS. `startup` (trim search, settle frame, 40 search frames, four operating
+pulses 5 us apart) was the longest bench at 40.4 minutes, the model bench took 13.9 to 15.6 minutes a
+corner and `calibrate` 21.5 minutes, and the planted faults ran after the rows. CI stays over its aim
+of 30 minutes, which stands in `signoff/pending` as `ci_time`.
 
 ## Notes on the benches
 ## Notes on the benches
