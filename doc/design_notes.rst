@@ -658,8 +658,10 @@ bottom of the selectable range, and the transmission gates are weakest near mid-
   ``REF_LEAD_CLOCKS``, with an elaboration check that the shortest operating frame can hold it. The own
   row ``ref_wake_lead`` holds the slowest settling to 538 ns at every corner.
 - A lead of about 23 clocks would have put ``wakeup`` near half its limit, but it would leave tap 3
-  unsettled at the strobe at slow_cold. We kept the margin on the slowest tap, so ``wakeup`` now reads
-  about 710 ns rather than 500 ns.
+  unsettled at the strobe at slow_cold. We kept the margin on the slowest tap, so ``wakeup`` reads
+  708, 711 and 707 ns at tt, slow_cold and fast_hot rather than about 500 ns (``signoff sim
+  signoff/ampcal.toml wakeup`` on commit 9fb9d82), and ``average_current`` fell from 0.414 to
+  0.379 uA at tt (``current`` on the same commit).
 
 Whole-circuit rate
 ------------------
