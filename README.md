@@ -82,12 +82,12 @@ from 60 samples at the tap that the corner's trim selects: 1.33, 1.24 and 1.50 m
 The drawn core's configuration passed whole (DRC with zero errors, LVS, both rows, and the planted
 layout fault caught), with areas of 660 um2 for the comparator and 0.103 mm2 for the bank.
 
-The four planted faults are two circuit slips, one layout slip and one logic slip. The string fault
-gives the string's switch the enable of the wrong phase, so the string draws current in power-down
-(`average_current`). The model's fault marks seven units of the 30 V group as base units, which in a
-copy of the project gave a levels figure of 1.59 V at tt (`levels_error`). The layout fault of the core
-configuration moves one unit of the bank to the wrong group (LVS). The logic fault keeps a trial bit on
-an invalid decision, and the logic testbench found 35 failures with it.
+The four planted faults are two circuit slips, one layout slip and one logic slip, and the CI run of
+00f48cf caught every one. The string fault gives the string's switch the enable of the wrong phase, so
+the string draws current in power-down (`average_current` read 17.51 uA). The model's fault marks seven
+units of the 30 V group as base units (`levels_error` read 1.72, 1.52 and 1.59 V). The layout fault of
+the core configuration moves one unit of the bank to the wrong group (LVS). The logic fault keeps a
+trial bit on an invalid decision, and the logic testbench found 35 failures with it.
 
 No row of the specification stands unmet, so none is carried as out of reach after three recorded
 attempts. `signoff/pending` holds three items of the project's own: `ci_time` (CI runs longer than its
@@ -196,7 +196,7 @@ circuit therefore runs with the default again (commit 9fb9d82), at about 2.5 us 
 minute, and `make rate --candidate` and `make accuracy-check` keep the option for the next attempt.
 This stands in `signoff/pending` as `rate_goal`.
 
-The CI run of 00f48cf took CI_WALL s on eight cores and ended SIGNOFF FAIL on `wakeup` alone, with the
+The CI run of 00f48cf took 4147 s on eight cores and ended SIGNOFF FAIL on `wakeup` alone, with the
 core configuration SIGNOFF PASS. `startup` (trim search, settle frame, 40 search frames, four operating
 pulses 5 us apart) was the longest bench at 40.4 minutes, the model bench took 13.9 to 15.6 minutes a
 corner and `calibrate` 21.5 minutes, and the planted faults ran after the rows. CI stays over its aim
