@@ -85,7 +85,8 @@ layout fault caught), with areas of 660 um2 for the comparator and 0.103 mm2 for
 The four planted faults are two circuit slips, one layout slip and one logic slip, and the CI run of
 00f48cf caught every one. The string fault gives the string's switch the enable of the wrong phase, so
 the string draws current in power-down (`average_current` read 17.51 uA). The model's fault marks seven
-units of the 30 V group as base units (`levels_error` read 1.72, 1.52 and 1.59 V). The layout fault of
+units of the 30 V group as base units (`levels_error` read 1.59, 1.52 and 1.72 V at tt, slow_cold and
+fast_hot). The layout fault of
 the core configuration moves one unit of the bank to the wrong group (LVS). The logic fault keeps a
 trial bit on an invalid decision, and the logic testbench found 35 failures with it.
 
