@@ -86,9 +86,9 @@ The four planted faults are two circuit slips, one layout slip and one logic sli
 00f48cf caught every one. The string fault gives the string's switch the enable of the wrong phase, so
 the string draws current in power-down (`average_current` read 17.51 uA). The model's fault marks seven
 units of the 30 V group as base units (`levels_error` read 1.59, 1.52 and 1.72 V at tt, slow_cold and
-fast_hot). The layout fault of
-the core configuration moves one unit of the bank to the wrong group (LVS). The logic fault keeps a
-trial bit on an invalid decision, and the logic testbench found 35 failures with it.
+fast_hot). The layout fault of the core configuration moves one unit of the bank to the wrong group
+(LVS). The logic fault keeps a trial bit on an invalid decision, and the logic testbench found 35
+failures with it.
 
 No row of the specification stands unmet, so none is carried as out of reach after three recorded
 attempts. `signoff/pending` holds three items of the project's own: `ci_time` (CI runs longer than its
