@@ -25,6 +25,9 @@ xsdump tx gnd dump_g gnd switch ron=20
 * with 1.5 us and moved the next frame by 0.9 V.
 xslx lx gnd dump_g gnd switch ron=200
 clx lx gnd 20p
+* The switches' junctions on la. With no capacitance there, the solver stopped in the low-side body
+* diode as the logic left reset at slow_cold.
+cla la gnd 20p
 lind la lx_r {lind}
 rind lx_r lx {rind}
 bret ret_g gnd v = v(vdd) - v(chg_g)
