@@ -803,10 +803,18 @@ took 22.6 minutes and the candidate 13.7, beside other runs.
   at fast_hot with "Timestep too small" at 2.23 us, at the end of the first operating frame, with no
   device named. Every other bench of that run passed, ``startup`` among them (40.4 minutes, against
   40.7 in the CI run of 85e1b01 with the default).
-- The option therefore came out again, with ``cla``, in commit 9fb9d82, and the whole circuit runs
-  with the solver settings and the bench pulser of the earlier CI runs. ``make rate --candidate`` and
-  ``make accuracy-check`` keep the option for the next attempt, which needs a bench pulser whose
-  switches and diodes the solver can take larger steps through.
+- The option therefore came out again, with ``cla``, in commit 9fb9d82. That brought back the stop
+  of the CI run of fb58c5b (note Solver stopped in the bench pulser's body diode): ``signoff sim
+  signoff/ampcal.toml calibrate --corner slow_cold`` on 9fb9d82 stopped with "Timestep too small" at
+  110 ns in ``dlow``, as the logic left reset. The hand-written string and the single bench top give
+  the same circuit and logic, but a different order of the deck, and this solver point depends on it.
+- The two stopping decks, cut to 0.6 us and 3 us and run by hand, show the pair that survives both:
+  the calibrate deck of slow_cold stopped at 110 ns without ``cla`` and ran through with it, at either
+  chgtol, and the wakeup deck of fast_hot from 1.0 V stopped at 2.23 us with chgtol at 0.1 pC and ran
+  through with the default, with or without ``cla``. Commit 9431e97 therefore keeps ``cla`` and the
+  default chgtol. ``make rate --candidate`` and ``make accuracy-check`` keep the option for the next
+  attempt, which needs a bench pulser whose switches and diodes the solver can take larger steps
+  through.
 - Why ``startup`` as a whole gained so little was not found. Its first 6 us (trim trials of the
   settle frame and two search frames), cut from that run's deck with the extracted core and run by
   hand side by side, took 4087 accepted points and 148.5 s with the option against 7637 and 248.3 s
