@@ -170,10 +170,10 @@ Performance
 -----------
 
 Each row is the specification's limit or the project's own, with the figure at each corner from the CI
-run of commit 00f48cf (``make test`` in a fresh clone), and ``wakeup``, ``average_current``,
-``startup_levels`` and ``drift_flag`` from ``signoff sim`` runs of commit 9fb9d82. Commit 00f48cf ran
-the whole circuit with chgtol at 0.1 pC, and its ``wakeup`` stopped at fast_hot, so 9fb9d82 took the
-option back (README, Simulation rate and CI time). Figures
+run of commit 00f48cf (``make test`` in a fresh clone), and ``wakeup``, ``average_current`` and
+``cal30_error`` from ``signoff sim`` runs of commit 9431e97, the final circuit. Commit 00f48cf ran the
+whole circuit with chgtol at 0.1 pC, and its ``wakeup`` stopped at fast_hot, so 9431e97 runs it with
+the default again (README, Results). Figures
 marked *extracted* come from whole-circuit or block benches with the comparator and the bank simulated
 from their capacitance-only extraction and the reference string, the delay line and the kit's buffers
 from their schematics. Figures marked *model* come from the Python model, whose block parameters the
@@ -215,7 +215,7 @@ same bench simulated on that netlist at the corner.
      - model and extracted
    * - Five levels after the power-up search (``startup_levels``)
      - 1.0 V
-     - STARTUP_V
+     - 0.097 V
      - 
      - 
      - extracted
@@ -331,7 +331,8 @@ Runs named with the curves:
 - B: ``model`` at the three corners in the CI run of commit 00f48cf.
 - C: the CI run of commit fb58c5b. The circuits have not changed since, only the bench pulser's body
   diode (design notes).
-- D: ``signoff sim signoff/ampcal.toml current`` at tt on commit 9fb9d82.
+- D: ``signoff sim signoff/ampcal.toml current`` at tt on commit 9fb9d82, which differs from 9431e97 by
+  the bench pulser's ``la`` capacitance, with the same figure.
 
 The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``offset``, ``delay``,
 ``current``), ``scripts/plot_startup.py`` and ``scripts/plot_layout.py`` from the runs named with them.

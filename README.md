@@ -35,12 +35,14 @@ without changing the stored codes.
 
 Every binding row of both configurations is met, but CI has not run whole on the final tree. The table
 gives the figure at tt / slow_cold / fast_hot from the CI run of commit 00f48cf in a fresh clone
-(`.ci/run`), with the figures of `wakeup`, `current` and `startup` from `signoff sim` runs of commit
-9fb9d82. Commit 00f48cf set chgtol to 0.1 pC in the whole-circuit runs, and its `wakeup` run from 1.0 V
-stopped at fast_hot with "Timestep too small", so that CI run ended SIGNOFF FAIL on that bench alone.
-Commit 9fb9d82 takes the option back, which returns the whole circuit to the solver settings of the
-earlier CI runs (design notes). The 30 V search ran with the option in the table below; with and
-without it, `make accuracy-check` kept every code and decision and every held voltage within 1.3 mV.
+(`.ci/run`), with `wakeup`, `average_current` and `cal30_error` from `signoff sim` runs of commit
+9431e97, the final circuit. Commit 00f48cf set chgtol to 0.1 pC in the whole-circuit runs, and its
+`wakeup` run from 1.0 V stopped at fast_hot with "Timestep too small", so that CI run ended SIGNOFF
+FAIL on that bench alone. Commit 9431e97 runs the whole circuit with ngspice's default chgtol again and
+gives the bench pulser's `la` node the 20 pF of its switch junctions, which the solver needed at
+slow_cold (design notes, Whole-circuit rate). `make accuracy-check` kept every code and decision of the
+30 V search, and every held voltage within 1.3 mV, with and without the option. The figures of
+`startup` in the table are from the CI run of 00f48cf.
 In every transistor run the comparator and the bank are simulated from their capacitance-only
 extraction, and the reference string, the delay line and the kit buffers from their schematics. The
 model takes its block parameters from simulations of the same netlist, which its bench runs at the
@@ -53,8 +55,8 @@ corner. The datasheet (`doc/datasheet.rst`) has the same table for an integrator
 | the same, stretch row (`levels_error_stretch`) | 0.6 V | missed, as above | model |
 | model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted |
 | model's held voltage minus the transistors' over the nine 30 V frames (`model_frames`, own row) | 20 mV | 4.4 / 5.6 / 4.4 mV | model, extracted |
-| all five levels after the power-up search (`startup_levels`) | 1.0 V | VERIFY_STARTUP V | extracted |
-| drift flags against the held amplitude (`drift_flag`) | 0 pulses | VERIFY_DRIFT | extracted |
+| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.097 V | extracted |
+| drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | extracted |
 | wake-up to first valid comparison (`wakeup`) | 1000 ns | 708 / 711 / 707 ns | extracted |
 | slowest wake of the reference from a rail (`ref_wake_lead`, own row) | 538 ns | 344.8 / 529.7 / 294.8 ns | schematic |
 | comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV (95% interval 1.08 to 1.82 mV) | extracted |
