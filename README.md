@@ -195,9 +195,9 @@ first two trim trials) took, run side by side on the same machine:
 That is 1.95 times the rate, short of the goal of twice, and the 30 V search of `make accuracy-check`
 kept every code and decision with the option. But `wakeup` stopped with "Timestep too small" at
 fast_hot in the CI run of 00f48cf, and `startup` took 40.4 minutes there against 40.7 before. The whole
-circuit therefore runs with the default again (commit 9fb9d82), at about 2.5 us of circuit time a
-minute, and `make rate --candidate` and `make accuracy-check` keep the option for the next attempt.
-This stands in `signoff/pending` as `rate_goal`.
+circuit therefore runs with the default again (commit 9431e97, with 20 pF on the bench pulser's `la`),
+at about 2.5 us of circuit time a minute, and `make rate --candidate` and `make accuracy-check` keep
+the option for the next attempt. This stands in `signoff/pending` as `rate_goal`.
 
 The CI run of 00f48cf took 4147 s on eight cores and ended SIGNOFF FAIL on `wakeup` alone, with the
 core configuration SIGNOFF PASS. `startup` (trim search, settle frame, 40 search frames, four operating
