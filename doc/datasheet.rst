@@ -192,8 +192,8 @@ same bench simulated on that netlist at the corner.
    * - 30 V level after eight pulses (``cal30_error``)
      - +-0.6 V
      - -0.097 V
+     - +0.010 V
      - +0.009 V
-     - +0.011 V
      - extracted
    * - Five levels over battery, L, C0, top capacitor and +-3 sigma offset (``levels_error``)
      - 1.0 V

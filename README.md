@@ -50,7 +50,7 @@ corner. The datasheet (`doc/datasheet.rst`) has the same table for an integrator
 
 | row | limit | tt / slow_cold / fast_hot | from |
 |---|---|---|---|
-| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.097 / +0.009 / +0.011 V | extracted |
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.097 / +0.010 / +0.009 V | extracted |
 | five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`) | 1.0 V | 0.943 / 0.867 / 0.945 V | model |
 | the same, stretch row (`levels_error_stretch`) | 0.6 V | missed, as above | model |
 | model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted |
