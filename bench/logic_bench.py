@@ -129,8 +129,9 @@ def _case(path, raw):
     if corner not in known_corners:
         raise CaseError(f"{path.name}: corner {corner!r} is none of {', '.join(known_corners)}")
 
-    # The corner sets the bench pulser's temperature; the case may override any design parameter.
-    parameters = {**plant.design_parameters(), "temp": float(known_corners[corner]["temp"])}
+    # The corner sets the bench pulser's temperature and supply; the case may override any design parameter.
+    parameters = {**plant.design_parameters(), "temp": float(known_corners[corner]["temp"]),
+                  "vdd": float(known_corners[corner]["vdd"])}
     if not isinstance(raw.get("parameters", {}), dict) or not isinstance(raw.get("conditions", {}), dict):
         raise CaseError(f"{path.name}: parameters and conditions must be tables")
     for key, value in raw.get("parameters", {}).items():

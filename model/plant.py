@@ -1,10 +1,11 @@
+import cmath
+import math
 import re
 from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.linalg import expm
-from scipy.optimize import brentq
 
 from model.search import CONSTANTS, LEVELS, ParameterError, charge_clocks, fine_tap
 
@@ -13,6 +14,7 @@ CLOCK_S = 20e-9
 BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
 LEVEL_VOLTS = (10.0, 15.0, 20.0, 25.0, 30.0)
 NOMINAL_CELSIUS = 27.0
+NOMINAL_VDD = 1.2
 DIODE_EG = 1.11  # SPICE defaults, which the bench's diode models keep
 DIODE_XTI = 3.0
 JUNCTION_VJ = 1.0
@@ -71,6 +73,19 @@ def bench_models(path=PULSER):
     def switch(instance):
         return find(rf"^{instance}\s.*\bswitch\s+ron=(\S+)", f"switch {instance}")
 
+    def logistic():
+        match = re.search(r"^bswitch\s.*\(([-+0-9.e]+)\s*-\s*v\(ctrl,\s*gnd\)\)\s*/\s*([-+0-9.e]+)\)", text, re.MULTILINE)
+        if not match:
+            raise ParameterError(f"{path} has no switch turn-on")
+        return _number(match[1]), _number(match[2])
+
+    def junction(instance):
+        match = re.search(rf"^{instance}\s+\S+\s+\S+\s+(\w+)", text, re.MULTILINE)
+        if not match:
+            raise ParameterError(f"{path} has no diode {instance}")
+        return diode(match[1])
+
+    threshold, width = logistic()
     return {
         "lind": find(r"^\.param\s+lind=(\S+)", "lind"),
         "c0": find(r"^\.param\s+c0=(\S+)", "c0"),
@@ -82,13 +97,22 @@ def bench_models(path=PULSER):
         "ron_low": switch("xslow"),
         "ron_dump": switch("xsdump"),
         "ron_dump_lx": switch("xslx"),
+        "switch_threshold": threshold,
+        "switch_width": width,
+        "window_r": find(r"^rwindow\s+\S+\s+\S+\s+(\S+)", "drain window resistance"),
+        "window_c": find(r"^cwindow\s+\S+\s+\S+\s+(\S+)", "drain window capacitance"),
+        "short_r": find(r"^rtx_delay\s+\S+\s+\S+\s+(\S+)", "transducer short delay resistance"),
+        "short_c": find(r"^ctx_delay\s+\S+\s+\S+\s+(\S+)", "transducer short delay capacitance"),
         "clx": find(r"^clx\s+\S+\s+\S+\s+(\S+)", "clx"),
+        "cla": find(r"^cla\s+\S+\s+\S+\s+(\S+)", "cla"),
         "rm": find(r"^rm\s+\S+\s+\S+\s+(\S+)", "motional resistance"),
         "lm": find(r"^lm\s+\S+\s+\S+\s+(\S+)", "motional inductance"),
         "cm": find(r"^cm\s+\S+\s+\S+\s+(\S+)", "motional capacitance"),
         "cpad": find(r"^cpad\s+\S+\s+\S+\s+(\S+)", "pad capacitance"),
-        "high_diode": diode("dhv"),
-        "low_diode": diode("dbody"),
+        "high_diode": junction("dhigh"),
+        "low_diode": junction("dlow"),
+        "charge_diode": junction("dchg"),
+        "return_diode": junction("dret"),
     }
 
 
@@ -105,6 +129,7 @@ def design_parameters():
         "tap_delay_ns": [2.0, 7.0, 12.0, 17.0],
         "run_delay_ns": 2.0,
         "temp": 27.0,
+        "vdd": 1.2,
     }
 
 
@@ -145,9 +170,23 @@ def ratio_with_top(ratio, ctop_scale):
     return ctop_scale / (ctop_scale + bank_over_top)
 
 
+def depletion_c(cjo, forward):
+    """SPICE depletion capacitance of a junction against its forward voltage (VJ 1 V, M 0.5, FC 0.5)."""
+    if forward < JUNCTION_FC * JUNCTION_VJ:
+        return cjo / math.sqrt(1 - forward / JUNCTION_VJ)
+    return cjo / (1 - JUNCTION_FC) ** (1 + JUNCTION_M) * (
+        1 - JUNCTION_FC * (1 + JUNCTION_M) + JUNCTION_M * forward / JUNCTION_VJ)
+
+
+def junction(diode, forward):
+    """Current and depletion capacitance of a diode (saturation current, n Vt, zero-bias capacitance)."""
+    saturation, scale, cjo = diode
+    return saturation * math.expm1(min(forward / scale, 80.0)), depletion_c(cjo, forward)
+
+
 class Plant:
-    """The bench pulser, the bank and the comparator, frame by frame, with C0, the motional branch and the
-    inductor's freewheel carried."""
+    """The bench pulser, the bank and the comparator, frame by frame, with C0, the motional branch, the
+    inductor's freewheel through the hold and its drain into the battery at dump carried."""
 
     def __init__(self, parameters, conditions=None, bench=None):
         check_blocks(parameters)
@@ -166,22 +205,32 @@ class Plant:
         self.ctop = bench["ctop"] * scale["ctop_scale"]
         self.diode = bench["high_diode"]
         self.body = bench["low_diode"]
-        self.thermal_v = BOLTZMANN_Q * (273.15 + float(parameters.get("temp", 27.0)))
-        self.saturation = self._saturation_at(self.diode, float(parameters.get("temp", 27.0)))
-        self.body_saturation = self._saturation_at(self.body, float(parameters.get("temp", 27.0)))
+        celsius = float(parameters.get("temp", NOMINAL_CELSIUS))
+        self.vdd = float(parameters.get("vdd", NOMINAL_VDD))
+        self.thermal_v = BOLTZMANN_Q * (273.15 + celsius)
+        self.saturation = self._saturation_at(self.diode, celsius)
+        self.body_saturation = self._saturation_at(self.body, celsius)
+
+        # Diodes on la and lx: saturation current, n Vt and zero-bias capacitance
+        self.junctions = {name: (self._saturation_at(bench[name], celsius), bench[name]["n"] * self.thermal_v,
+                                 bench[name]["cjo"])
+                          for name in ("charge_diode", "return_diode", "low_diode", "high_diode")}
+
         self.random = np.random.default_rng(int(self.conditions["seed"]))
         self.offset_v = 1e-3 * (parameters["offset_mv"] + self.conditions["offset_sigmas"] * parameters["offset_sigma_mv"])
         self.noise_v = 1e-6 * parameters["noise_uv"]
         self.state = np.zeros(3)  # v(tx), motional current, motional capacitor voltage
         self.time = 0.0
-        self.freewheel = 0.0  # inductor current out of lx through the low-side body diode
+        self.inductor = np.zeros(3)  # inductor current from la into lx, v(la), v(lx)
         self.inductor_time = 0.0
+        self.dump_time = 0.0  # last rise of dump
+        self.window_v = self.vdd  # drain window's RC at that rise, dump high since reset
         self.last = None
 
     # TRANSDUCER SIDE
-    def _tx_matrix(self, capacitance, dump):
+    def _tx_matrix(self, capacitance, shorted):
         bench = self.bench
-        conductance = 1 / bench["ron_dump"] if dump else 0.0
+        conductance = 1 / bench["ron_dump"] if shorted else 0.0
         return np.array([[-conductance / capacitance, -1 / capacitance, 0.0],
                          [1 / bench["lm"], -bench["rm"] / bench["lm"], -1 / bench["lm"]],
                          [0.0, 1 / bench["cm"], 0.0]])
@@ -193,10 +242,10 @@ class Plant:
         # Released, the top capacitor hangs on tx in series with the bank side.
         return self.c0 + self.ctop * (1 - self._ratio(level))
 
-    def _free(self, seconds, capacitance, dump):
+    def _free(self, seconds, capacitance, shorted):
         if seconds < 0:
             raise ParameterError(f"a frame phase of {seconds * 1e9:.2f} ns")
-        self.state = expm(self._tx_matrix(capacitance, dump) * seconds) @ self.state
+        self.state = expm(self._tx_matrix(capacitance, shorted) * seconds) @ self.state
 
     def _idle_until(self, when):
         # Dumped between frames: tx on 20 ohm, att reset, so the whole top capacitor is on tx.
@@ -223,83 +272,6 @@ class Plant:
     def _diode_volts(self, current):
         diode = self.diode
         return diode["n"] * self.thermal_v * np.log1p(max(current, 0.0) / self.saturation) + diode["rs"] * current
-
-    # FREEWHEEL
-    def _depletion_c(self, diode, forward):
-        """SPICE depletion capacitance of a diode against its forward voltage (VJ 1 V, M 0.5, FC 0.5)."""
-        knee = JUNCTION_FC * JUNCTION_VJ
-        below = diode["cjo"] / np.sqrt(1 - np.minimum(forward, knee) / JUNCTION_VJ)
-        above = diode["cjo"] / (1 - JUNCTION_FC) ** (1 + JUNCTION_M) * (
-            1 - JUNCTION_FC * (1 + JUNCTION_M) + JUNCTION_M * forward / JUNCTION_VJ)
-        return np.where(forward < knee, below, above)
-
-    def _body_volts(self, current):
-        body = self.body
-        return body["n"] * self.thermal_v * np.log1p(np.maximum(current, 0.0) / self.body_saturation) + body["rs"] * current
-
-    def _ring(self, vtx):
-        """After the transfer lx rings down on its own capacitance until the low-side body diode clamps it.
-        Returns the inductor current then, flowing out of lx, and the seconds taken.
-
-        The current comes from the charge energy of lx between its start and the clamp, less the loop's
-        loss over the quarter period.
-        """
-        bench = self.bench
-        start = vtx + self._diode_volts(HANDOVER_A)
-        clamp = self._body_volts(start * np.sqrt(bench["clx"] / self.lind))
-        for _ in range(2):
-            volts = np.linspace(-clamp, start, 200)
-            capacitance = (bench["clx"] + self._depletion_c(self.body, -volts) + self._depletion_c(self.diode, volts - vtx))
-            energy = float(np.trapezoid(capacitance * volts, volts))
-            average = 2 * energy / (start ** 2 - clamp ** 2)
-            quarter = np.pi / 2 * np.sqrt(self.lind * average)
-            loop = bench["ron_return"] + bench["rind"]
-            current = np.sqrt(energy / (self.lind / 2 + loop * quarter / 2))
-            clamp = float(self._body_volts(current))
-        return current, float(np.arccos(-clamp / start) * np.sqrt(self.lind * average))
-
-    def _clamped(self, current, seconds, dump):
-        """The inductor current, flowing out of lx, after the given seconds with lx clamped by the body diode.
-
-        The loop then has one diode drop across the inductor, and its capacitance is left out. While dump is
-        high the 200 ohm of lx carries part of the current, and once the diode stops the rest decays with L/R.
-        """
-        if current < REST_A:
-            return 0.0
-        if seconds <= 0:
-            return current
-        bench = self.bench
-        loop = bench["ron_return"] + bench["rind"]
-        conductance = 1 / bench["ron_dump_lx"] if dump else 0.0
-        body = self.body
-        scale = body["n"] * self.thermal_v
-
-        # Diode current at the start: the current less what the dump carries at that drop.
-        diode = current
-        if conductance:
-            diode = brentq(lambda trial: trial + conductance * self._body_volts(trial) - current, 0.0, current,
-                           xtol=1e-18, rtol=1e-12)
-
-        # Time to fall to each diode current, integrated over a logarithmic grid.
-        grid = np.geomspace(diode, min(REST_A, diode / 2), 160)
-        drop = self._body_volts(grid)
-        total = grid + conductance * drop
-        slope = 1 + conductance * (scale / (grid + self.body_saturation) + body["rs"])
-        rate = self.lind * slope / (loop * total + drop)
-        elapsed = np.concatenate([[0.0], np.cumsum(-np.diff(grid) * (rate[1:] + rate[:-1]) / 2)])
-        if seconds <= elapsed[-1]:
-            return float(np.interp(seconds, elapsed, total))
-        if not dump:
-            return 0.0
-        return float(total[-1] * np.exp(-(seconds - elapsed[-1]) * (loop + bench["ron_dump_lx"]) / self.lind))
-
-    def _freewheel(self, until, dump):
-        """Advance the inductor's freewheel current to the given time."""
-        seconds = until - self.inductor_time
-        if seconds < 0:
-            raise ParameterError(f"a freewheel of {seconds * 1e9:.2f} ns")
-        self.freewheel = self._clamped(self.freewheel, seconds, dump)
-        self.inductor_time = until
 
     def _transfer(self, current, capacitance):
         """Resonant transfer through the high-side diode until its current ends; returns the seconds taken.
@@ -330,9 +302,131 @@ class Plant:
         self.state = solved.y_events[0][0][1:]
         return float(solved.t_events[0][0])
 
+    # FREEWHEEL THROUGH THE HOLD
+    def _body_volts(self, current):
+        body = self.body
+        return body["n"] * self.thermal_v * np.log1p(np.maximum(current, 0.0) / self.body_saturation) + body["rs"] * current
+
+    def _ring(self, vtx):
+        """After the transfer lx rings down on its own capacitance until the low-side body diode clamps it.
+        Returns the inductor current then, flowing out of lx, and the seconds taken.
+
+        The current comes from the charge energy of lx between its start and the clamp, less the loop's
+        loss over the quarter period.
+        """
+        bench = self.bench
+        start = vtx + self._diode_volts(HANDOVER_A)
+        clamp = self._body_volts(start * np.sqrt(bench["clx"] / self.lind))
+        for _ in range(2):
+            volts = np.linspace(-clamp, start, 200)
+            capacitance = bench["clx"] + np.array([depletion_c(self.body["cjo"], -volt)
+                                                   + depletion_c(self.diode["cjo"], volt - vtx) for volt in volts])
+            energy = float(np.trapezoid(capacitance * volts, volts))
+            average = 2 * energy / (start ** 2 - clamp ** 2)
+            quarter = np.pi / 2 * np.sqrt(self.lind * average)
+            loop = bench["ron_return"] + bench["rind"]
+            current = np.sqrt(energy / (self.lind / 2 + loop * quarter / 2))
+            clamp = float(self._body_volts(current))
+        return current, float(np.arccos(-clamp / start) * np.sqrt(self.lind * average))
+
+    def _clamped(self, current, seconds):
+        """The inductor current, flowing out of lx, after the given seconds with la grounded and lx clamped by
+        the low-side body diode: one diode drop and the loop's resistance across the inductor.
+
+        Once the diode stops, lx rings on its own capacitance by less than a diode drop, which is left out.
+        """
+        if current < REST_A:
+            return 0.0
+        if seconds <= 0:
+            return current
+        loop = self.bench["ron_return"] + self.bench["rind"]
+        grid = np.geomspace(current, min(REST_A, current / 2), 160)
+        rate = self.lind / (loop * grid + self._body_volts(grid))
+        elapsed = np.concatenate([[0.0], np.cumsum(-np.diff(grid) * (rate[1:] + rate[:-1]) / 2)])
+        if seconds <= elapsed[-1]:
+            return float(np.interp(seconds, elapsed, grid))
+        return 0.0
+
+    # DRAIN AND REST
+    def _tx_waves(self, capacitance, shorted):
+        """tx from the transducer's state now, as the amplitudes and rates of its three natural modes."""
+        rates, modes = np.linalg.eig(self._tx_matrix(capacitance, shorted))
+        return (modes[0] * np.linalg.solve(modes, self.state)).tolist(), rates.tolist()
+
+    def _switch_conductance(self, ron, control):
+        """The bench switch's logistic turn-on around its threshold."""
+        bench = self.bench
+        exponent = (bench["switch_threshold"] - control) / bench["switch_width"]
+        return 1 / (ron * (1 + math.exp(min(40.0, max(-40.0, exponent)))))
+
+    def _short_hold_s(self, release_s):
+        """How long the transducer short holds after dump falls, on the RC that dump charged since it rose."""
+        bench = self.bench
+        delay = bench["short_r"] * bench["short_c"]
+        held_v = -self.vdd * math.expm1(-(release_s - self.dump_time) / delay)
+        return delay * math.log(max(held_v, 1e-9) / bench["switch_threshold"])
+
+    def _network_slopes(self, seconds, y, dumped, tx, dump_age):
+        """The inductor, la and lx after dump rises or, if not dumped, after it falls, with the charge and
+        low-side switches open, through the four diodes and their junctions.
+
+        While dumped, lx is on its 200 ohm and the return switch closes again as the drain window's RC on
+        dump reaches its threshold. Otherwise la is grounded and lx floats. tx follows the transducer's own
+        modes; the high-side diode's small current into it is left out, and so are the diodes' series
+        resistances, a few mV at tens of mA.
+        """
+        bench, vbat = self.bench, self.conditions["vbat"]
+        current, la, lx = y
+        waves = [(amplitude * cmath.exp(rate * seconds), rate) for amplitude, rate in zip(*tx)]
+        vtx = sum(wave for wave, _ in waves).real
+        tx_slope = sum(wave * rate for wave, rate in waves).real
+        to_battery, to_battery_c = junction(self.junctions["charge_diode"], la - vbat)
+        from_ground, from_ground_c = junction(self.junctions["return_diode"], -la)
+        low, low_c = junction(self.junctions["low_diode"], -lx)
+        high, high_c = junction(self.junctions["high_diode"], lx - vtx)
+        if dumped:
+            rising = math.exp(-(dump_age + seconds) / (bench["window_r"] * bench["window_c"]))
+            window = self.vdd - (self.vdd - self.window_v) * rising
+            return_conductance = self._switch_conductance(bench["ron_return"], window)
+            lx_conductance = 1 / bench["ron_dump_lx"]
+        else:
+            return_conductance, lx_conductance = 1 / bench["ron_return"], 0.0
+        into_la = -current - to_battery + from_ground - return_conductance * la
+        into_lx = current + low - high - lx_conductance * lx + high_c * tx_slope
+        return [(la - lx - bench["rind"] * current) / self.lind,
+                into_la / (bench["cla"] + to_battery_c + from_ground_c),
+                into_lx / (bench["clx"] + low_c + high_c)]
+
+    def _network_until(self, until, dumped, tx):
+        """Advance the inductor, la and lx from the transducer's time to the given one; a network that has
+        come to rest is set to zero."""
+        seconds, dump_age = until - self.inductor_time, self.inductor_time - self.dump_time
+        if seconds < 0 or self.inductor_time != self.time:
+            raise ParameterError(f"a drain of {seconds * 1e9:.2f} ns from {self.inductor_time:.4g} s, "
+                                 f"tx at {self.time:.4g} s")
+        self.inductor_time = until
+        if seconds == 0 or not np.any(self.inductor):
+            return
+        bench = self.bench
+
+        # At rest once the stored energy is below that of the rest current in the inductor.
+        def rest(_, y, *__):
+            return self.lind * (y[0] ** 2 - REST_A ** 2) + bench["cla"] * y[1] ** 2 + bench["clx"] * y[2] ** 2
+        rest.terminal, rest.direction = True, -1
+
+        solved = solve_ivp(self._network_slopes, (0, seconds), self.inductor, method="LSODA", events=rest,
+                           args=(dumped, tx, dump_age), rtol=1e-5, atol=[1e-6, 1e-4, 1e-4])
+        if solved.status == -1:
+            raise ParameterError(f"the drain stopped: {solved.message}")
+        self.inductor = np.zeros(3) if solved.status == 1 else solved.y[:, -1]
+
     # ONE FRAME
     def fire(self, start_s, level, code, tap, operating=False):
         """One frame from clock 0 at start_s: release, charge, transfer, hold to the strobe, dump.
+
+        tx stays shorted from the release to the end of the charge, since the short outlasts dump until the
+        charge has begun. The inductor's freewheel is clamped with la grounded until dump rises, and drains
+        into the battery while the return switch is open for the drain window after it.
 
         Returns (dec, valid) of the comparator at the strobe, dec high when att lies above the threshold.
         """
@@ -341,36 +435,55 @@ class Plant:
         if not 0 <= level < LEVELS or not 0 <= code < 256:
             raise ParameterError(f"level {level}, code {code}")
         run_s = start_s + RUN_CLOCK[operating] * CLOCK_S
+        release_s = run_s - CLOCK_S
         stop_s = run_s + charge_clocks(level, code) * CLOCK_S
         strobe_s = stop_s + STROBE_AFTER_STOP * CLOCK_S
+        dump_s = stop_s + DUMP_AFTER_STOP * CLOCK_S
+        charge_s = run_s + self.blocks["run_delay_ns"] * 1e-9
+        charge = self.charge_seconds(level, code)
         capacitance = self._released_c(level)
 
-        self._idle_until(run_s - CLOCK_S)
+        # Release and charge
+        early = charge_s - release_s - self._short_hold_s(release_s)
+        if early > 0:
+            raise ParameterError(f"the transducer short ends {early * 1e9:.1f} ns before the charge")
+        window_rc = self.bench["window_r"] * self.bench["window_c"]
+        released_window_v = self.vdd + (self.window_v - self.vdd) * math.exp(-(release_s - self.dump_time) / window_rc)
+        self._network_until(release_s, dumped=True, tx=self._tx_waves(self.c0 + self.ctop, True))
+        self._idle_until(release_s)
         released = self.state[0]
-        charge = self.charge_seconds(level, code)
-        charge_s = run_s + self.blocks["run_delay_ns"] * 1e-9
-        self._freewheel(run_s - CLOCK_S, True)
-        self._freewheel(charge_s, False)
-        self._free(CLOCK_S + self.blocks["run_delay_ns"] * 1e-9 + charge, capacitance, False)
-        current = self.charged_current(charge, -self.freewheel)
+        self._network_until(charge_s, dumped=False, tx=self._tx_waves(capacitance, True))
+        start_current = float(self.inductor[0])
+        self._free(charge_s - release_s + charge, capacitance, True)
+        current = self.charged_current(charge, start_current)
+
+        # Transfer and freewheel
         if current > HANDOVER_A:
             transfer = self._transfer(current, capacitance)
-            self.freewheel, ring = self._ring(self.state[0])
+            freewheel, ring = self._ring(self.state[0])
         else:
-            # Too short a charge to reverse the freewheel or to open the diode: nothing reaches tx.
+            # Too short a charge to open the diode: nothing reaches tx.
             transfer, ring = 0.0, 0.0
-            self.freewheel = max(-current, 0.0)
-        self.inductor_time = charge_s + charge + transfer + ring
+            freewheel = max(-current, 0.0)
         hold = strobe_s - (charge_s + charge + transfer)
         self._free(hold, capacitance, False)
 
+        # Strobe
         held = float(self.state[0])
         att = self._ratio(level) * (held - released) + self.blocks["bank_reset_offset_v"][level]
         threshold = tap_volts(self.blocks["tap_v"], tap)
         noise = self.noise_v * self.random.standard_normal() if self.noise_v else 0.0
         dec = att - threshold > self.offset_v + noise
-        self._free(stop_s + DUMP_AFTER_STOP * CLOCK_S - strobe_s, capacitance, False)
-        self._freewheel(stop_s + DUMP_AFTER_STOP * CLOCK_S, False)
-        self.time = stop_s + DUMP_AFTER_STOP * CLOCK_S
-        self.last = {"held_v": held, "att_v": att, "threshold_v": threshold, "charge_s": charge, "transfer_s": transfer}
+
+        # Dump
+        self._free(dump_s - strobe_s, capacitance, False)
+        clamped_s = dump_s - (charge_s + charge + transfer + ring)
+        if clamped_s < 0:
+            raise ParameterError(f"the freewheel rings {-clamped_s * 1e9:.2f} ns past dump")
+        freewheel = self._clamped(freewheel, clamped_s)
+        self.inductor = np.array([-freewheel, 0.0, -float(self._body_volts(freewheel))]) if freewheel else np.zeros(3)
+        self.inductor_time = self.dump_time = self.time = dump_s
+        self.window_v = released_window_v * math.exp(-(dump_s - release_s) / window_rc)
+        self.last = {"held_v": held, "att_v": att, "threshold_v": threshold, "charge_s": charge,
+                     "transfer_s": transfer, "start_current_a": start_current}
         return bool(dec), True

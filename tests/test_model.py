@@ -61,19 +61,25 @@ def test_frames_carry_the_transducer_state():
     assert abs(carried) < 0.05
 
 
-def test_long_charge_leaves_freewheel_current_for_the_next_frame():
-    carried = {}
-    for temp in (27.0, 70.0):
-        for keep in (True, False):
-            pulser = plant.Plant(blocks(temp=temp))
-            pulser.fire(0.0, 4, 200, 52)
-            if not keep:
-                pulser.freewheel = 0.0
-            pulser.fire(2e-6, 4, 160, 52)
-            carried[temp, keep] = pulser.last["held_v"]
-    cool, hot = carried[27.0, True] - carried[27.0, False], carried[70.0, True] - carried[70.0, False]
-    assert hot < cool < 0.0
-    assert hot > -0.5
+def test_next_frame_starts_at_rest_after_a_long_gap():
+    pulser = plant.Plant(blocks())
+    pulser.fire(0.0, 4, 200, 52)
+    pulser.fire(2e-6, 4, 160, 52)
+    assert pulser.last["start_current_a"] == 0.0
+    assert pulser.last["transfer_s"] > 0.0
+
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 70.0])
+@pytest.mark.parametrize("first, second", [(235, 235), (240, 232), (248, 244), (255, 255)])
+def test_weak_end_frame_after_another_holds_the_same_code_from_rest(temp, first, second):
+    weak = {"vbat": 3.0, "l_scale": 1.2, "c0_scale": 1.2}
+    pulser = plant.Plant(blocks(temp=temp), weak)
+    pulser.fire(0.0, 4, first, 52)
+    pulser.fire(2e-6, 4, second, 52)
+    alone = plant.Plant(blocks(temp=temp), weak)
+    alone.fire(0.0, 4, second, 52)
+    assert abs(pulser.last["held_v"] - alone.last["held_v"]) < 0.02
+    assert abs(pulser.last["start_current_a"]) < 0.5e-3
 
 
 def test_shortest_charge_after_the_longest_moves_nothing():
@@ -89,19 +95,78 @@ def test_clamped_current_falls_by_one_diode_drop_over_l():
     pulser = plant.Plant(blocks())
     bench = pulser.bench
     current, seconds = 0.05, 100e-9
-    later = pulser._clamped(current, seconds, dump=False)
+    later = pulser._clamped(current, seconds)
     middle = (current + later) / 2
     drop = pulser._body_volts(middle) + (bench["ron_return"] + bench["rind"]) * middle
     assert current - later == pytest.approx(drop * seconds / pulser.lind, rel=0.01)
-    assert pulser._clamped(current, 5e-6, dump=False) == 0.0
+    assert pulser._clamped(current, 5e-6) == 0.0
 
 
-def test_dump_drains_a_small_current_with_l_over_r():
+def freewheeling(current):
+    """A plant as dump rises after a frame, with the given current flowing out of lx, la grounded and lx on the
+    body diode."""
     pulser = plant.Plant(blocks())
-    bench = pulser.bench
-    resistance = bench["ron_return"] + bench["rind"] + bench["ron_dump_lx"]
-    expected = 5e-4 * np.exp(-100e-9 * resistance / pulser.lind)
-    assert pulser._clamped(5e-4, 100e-9, dump=True) == pytest.approx(expected, rel=0.01)
+    pulser.inductor = np.array([-current, 0.0, -float(pulser._body_volts(current))])
+    pulser.window_v = 0.0
+    return pulser, pulser._tx_waves(pulser.c0, True)
+
+
+def test_dump_drains_the_freewheel_into_the_battery():
+    current, seconds = 0.03, 30e-9
+    pulser, tx = freewheeling(current)
+    pulser._network_until(seconds, dumped=True, tx=tx)
+    later, la, lx = -pulser.inductor[0], pulser.inductor[1], pulser.inductor[2]
+    middle = (current + later) / 2
+    vbat = pulser.conditions["vbat"]
+    drop = vbat + 2 * pulser._body_volts(middle) + pulser.bench["rind"] * middle
+    assert current - later == pytest.approx(drop * seconds / pulser.lind, rel=0.05)
+    assert vbat + 0.5 < la < vbat + 0.9
+    assert -0.9 < lx < -0.5
+
+
+def test_return_switch_grounds_la_again_after_the_drain_window():
+    bench = plant.bench_models()
+    closing = bench["window_r"] * bench["window_c"] * np.log(2)
+    stored = {}
+    for window_r in (bench["window_r"], 1e9):
+        pulser, tx = freewheeling(0.03)
+        pulser.bench["window_r"] = window_r
+        pulser._network_until(1.5 * closing, dumped=True, tx=tx)
+        current, la, lx = pulser.inductor
+        stored[window_r] = pulser.lind * current ** 2 + bench["cla"] * la ** 2 + bench["clx"] * lx ** 2
+        if window_r == bench["window_r"]:
+            assert abs(la) < 0.01
+    assert stored[bench["window_r"]] < stored[1e9] / 10
+
+
+def test_drained_network_comes_to_rest():
+    pulser, tx = freewheeling(0.03)
+    pulser._network_until(100e-9, dumped=True, tx=tx)
+    assert pulser.inductor[0] > 0.0
+    pulser.time = pulser.inductor_time
+    pulser._network_until(1e-6, dumped=True, tx=tx)
+    assert not pulser.inductor.any()
+
+
+def test_grounded_network_follows_the_clamped_freewheel():
+    pulser, tx = freewheeling(0.03)
+    pulser._network_until(100e-9, dumped=False, tx=tx)
+    later, la, _ = pulser.inductor
+    assert -later == pytest.approx(pulser._clamped(0.03, 100e-9), rel=0.02)
+    assert abs(la) < 0.05
+
+
+def test_transducer_short_must_outlast_the_gap_to_the_charge():
+    pulser = plant.Plant(blocks(), bench={"short_r": 1e3})
+    with pytest.raises(search.ParameterError, match="short ends"):
+        pulser.fire(0.0, 4, 131, 52)
+
+
+def test_depletion_capacitance_at_known_biases():
+    assert plant.depletion_c(5e-12, 0.0) == pytest.approx(5e-12)
+    assert plant.depletion_c(5e-12, -3.0) == pytest.approx(2.5e-12)
+    assert plant.depletion_c(5e-12, 0.5 - 1e-9) == pytest.approx(plant.depletion_c(5e-12, 0.5 + 1e-9), rel=1e-6)
+    assert plant.depletion_c(5e-12, 0.7) > plant.depletion_c(5e-12, 0.5)
 
 
 def test_ring_current_follows_the_lx_charge():
@@ -217,11 +282,19 @@ def test_garbled_parameter_fails(change):
         plant.Plant(blocks(**change))
 
 
-def test_garbled_bench_model_fails(tmp_path):
+@pytest.mark.parametrize("line, change", [(".param c0=470p", ".param c0=lots"), ("cla la gnd 5p", ""),
+                                          ("dchg la bat dbody", ""), ("dret gnd la dbody", ""),
+                                          ("rs=0.1 cjo=5p", "rs=0.1")])
+def test_garbled_bench_model_fails(tmp_path, line, change):
+    text = Path(plant.PULSER).read_text()
+    assert line in text
     broken = tmp_path / "pulser.spice"
-    broken.write_text((Path(plant.PULSER).read_text()).replace(".param c0=470p", ".param c0=lots"))
+    broken.write_text(text.replace(line, change))
     with pytest.raises(search.ParameterError):
         plant.bench_models(broken)
+
+
+def test_missing_bench_model_fails(tmp_path):
     with pytest.raises(search.ParameterError):
         plant.bench_models(tmp_path / "missing.spice")
 
