@@ -5,12 +5,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
+# The model's small matrices gain nothing from BLAS threads, which tripled its CPU time beside the other runs.
+export OPENBLAS_NUM_THREADS := 1
 
 RTL := rtl/ampcal_ctrl.sv
 COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv $(RTL)
 
 .PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners offset-pairs \
-  mismatch-30v model-sweep flow logic rate accuracy-check clean
+  mismatch-30v model-sweep flow logic rate accuracy-check pulser-rest clean
 
 all: setup rtl calibration plots
 
@@ -61,6 +63,11 @@ rate:
 accuracy-check:
 	mkdir -p build/run
 	$(PYTHON) scripts/accuracy_check.py | tee build/run/accuracy_check.txt
+
+# The bench core alone at the weak end of 30 V: four code pairs against the same codes from rest, at 0, 27 and 70 C
+pulser-rest:
+	mkdir -p build/run
+	$(PYTHON) scripts/pulser_rest.py | tee build/run/pulser_rest.txt
 
 # Each block's shortest bench at the crossed corners, outside CI
 CROSSED := ff_hot_low,ss_hot,ff_cold,sf_low,sf_high,fs_low,fs_high,ss_fast_passives,ff_slow_passives
