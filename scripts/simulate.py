@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -78,7 +79,10 @@ def hand_init():
     folder = ROOT / "build" / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     kit = (MODELS.parent / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(kit + "\nset num_threads=1\n")
+    # Parallel hand runs start here at once, so the file is replaced whole rather than rewritten.
+    with tempfile.NamedTemporaryFile("w", dir=folder, prefix=".spiceinit.", delete=False) as scratch:
+        scratch.write(kit + "\nset num_threads=1\n")
+    Path(scratch.name).replace(folder / ".spiceinit")
     return folder
 
 
