@@ -13,17 +13,23 @@ PULSER = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser
 START_S = simulate.RESET_RELEASE_S + simulate.SETTLE_S + 10e-9
 
 
-def held_frames(setting, name, logic, trim, frames, overrides=()):
-    """Frames of the 30 V level after the settle frame, which trims the fine taps first."""
+def held_traces(setting, name, logic, trim, frames, overrides=(), extra=()):
+    """Traces of the 30 V level's frames after the settle frame, which trims the fine taps first."""
     deck = simulate.ip_deck(setting, name, PULSER + "\n" + simulate.pins(trim, 4),
-                            simulate.traces_control(START_S + frames * simulate.FRAME_S, f"{name}.txt"), logic, overrides)
+                            simulate.traces_control(START_S + frames * simulate.FRAME_S, f"{name}.txt", extra=extra),
+                            logic, overrides)
     simulate.run(setting, name, deck)
-    return measure.frames(simulate.read_traces(setting.folder / f"{name}.txt"), setting.vdd)
+    return simulate.read_traces(setting.folder / f"{name}.txt", extra)
 
 
-def model_code(setting, searched):
+def held_frames(setting, name, logic, trim, frames, overrides=()):
+    return measure.frames(held_traces(setting, name, logic, trim, frames, overrides), setting.vdd)
+
+
+def model_code(setting, searched, conditions=None):
     """The model's trim and final 30 V code at this corner, from block simulations of the same netlist, and its
-    held voltage of the transistors' own frames, fired in the same order.
+    held voltage of the transistors' own frames, fired in the same order. The conditions default to the
+    header's battery with nominal L, C0 and top capacitor.
 
     The transistors' transient has no noise and no mismatch, so the model runs without both.
     """
@@ -32,9 +38,9 @@ def model_code(setting, searched):
     parameters.update(blocks.measure_offset(setting, plant.tap_volts(parameters["tap_v"], trim + search.TAP_BASE), 0))
     parameters.update(noise_uv=0.0, offset_sigma_mv=0.0)
     (setting.folder / "block_parameters.json").write_text(json.dumps(parameters, indent=1))
-    vbat = blocks.header_parameter(setting.header, "vbat")
-    found = calibration.power_up(parameters, {"vbat": vbat}, trim)
-    held = calibration.frames_held(parameters, {"vbat": vbat}, trim, [frame.code for frame in searched])
+    conditions = conditions or {"vbat": blocks.header_parameter(setting.header, "vbat")}
+    found = calibration.power_up(parameters, conditions, trim)
+    held = calibration.frames_held(parameters, conditions, trim, [frame.code for frame in searched])
     return trim, found.calibration.codes[search.TOP_LEVEL], found.searched_v[search.CODE_BITS - 1], held
 
 
