@@ -154,6 +154,10 @@ Conditions of use
      - 10 uH +-20%, Q of 30
    * - Transducer
      - C0 470 pF +-20%, motional Q of about 3 or less, so a frame 2 us after another starts from rest
+   * - Pulser at rest
+     - the inductor within 0.5 mA of zero 160 ns after ``dump`` rises, and the transducer held at ground
+       until the transfer begins. The bench pulser core leaves at most 0.28 mA at the weak end (3.0 V, L
+       and C0 at +20%), up to code 255 and from 0 to 70 C (``make pulser-rest`` on commit 7d28ae4)
    * - Top capacitor
      - 2 pF +-2.5% (C0G), with 0.5 pF of pad and trace on ``att``
    * - Reference

@@ -891,3 +891,64 @@ on code 238 or 239 with the offset at +3 sigma.
 - Not fixed here. The cure belongs to the bench core, whose dump leaves the inductor to the clamped body
   diode (the 200 ohm on lx carries only a few mA beside it), and the energy recycling rebuilds that path
   next. The stretch row stands in ``signoff/pending``.
+
+The pulser at rest between frames
+---------------------------------
+
+The model bench of the CI run of commit 00f48cf read ``levels_error`` = 0.943, 0.867 and 0.945 V, with
+every corner's worst case at the weak end of the 30 V level (note The freewheel at the weak end of the
+30 V level). There each search frame held about 0.7 V less than the same code fired from rest.
+
+- Cause: the bench core's return switch was the complement of ``chg``, so la stayed grounded through
+  the dump and into the next frame. The inductor's backward current after the ring-down then drained
+  through the low-side body diode with only one diode drop across the inductor, for most of a
+  microsecond.
+- Fix (commit 3016938): the return switch grounds la from the end of the charge until ``dump`` rises,
+  over the transfer and the hold, and opens with ``dump``. The charge and return switches have body
+  diodes (la to the battery, ground to la), so at ``dump`` the backward current returns to the battery
+  with about vbat + 1.4 V across the inductor. The transducer short is on with ``chg`` or ``dump``, so the
+  motional branch decays into it through the charge and tx is released as the transfer begins.
+- la holds 5 pF of wiring and switch overlap beside the two body junctions (5 pF each at zero bias),
+  about 12 pF at the battery voltage. The 20 pF of commit 9431e97 is gone. With the junctions on la and
+  la grounded outside the drain, every whole-circuit bench ran through at its corners without it.
+
+Two failures came up on the way.
+
+- The first ``make pulser-rest`` run left tx at up to 0.47 V when the charge began (255 twice at 70 C).
+  The short opened at clock 4 with ``dump``, and the motional branch charged the floating C0 in the
+  22 ns before ``chg`` rose. The short now holds for about 40 ns after ``dump`` falls (a 60 ns RC on
+  ``dump``), and ``dump`` itself still closes it at once. With the RC on both edges the short closed
+  40 ns late after each frame, and 255 twice at 70 C moved from +4.9 to +16.4 mV.
+- A ``signoff sim`` run of ``calibrate`` at tt stopped with "Timestep too small" on ``dchg`` at 1.93 us,
+  in the settle frame of its ``alone30`` deck. That deck, cut to 2 us, stopped the same way in 66 s. In
+  a long ``dump`` la floated, and the tank of the inductor and la's 12 pF rang through the 200 ohm on
+  lx at a Q of about 5. The return switch now closes again about 200 ns after ``dump`` rises (a 300 ns
+  RC on ``dump``), when the drain has long ended, so the idle tank is overdamped. The cut deck then ran
+  through.
+
+``make pulser-rest`` (``scripts/pulser_rest.py``) fires the weak end's code pairs on the core alone,
+with ideal ``chg`` and ``dump`` on the search's frame timing (tt, 3.0 V, 12 uH, 564 pF). Each second
+frame is compared with the same code fired from rest. On commit 7d28ae4 it gave, at 0 / 27 / 70 C:
+
+=============  ======================  ========================  ============================
+codes          second minus rest, mV   current at next charge,   current 160 ns after
+                                       uA                        ``dump``, mA
+=============  ======================  ========================  ============================
+235 then 235   +2.0 / +1.9 / +2.1      +3.3 / +4.1 / +5.7        +0.01 / +0.08 / +0.20
+240 then 232   +3.6 / +3.5 / +3.4      +3.3 / +4.6 / +7.5        -0.04 / +0.02 / +0.14
+248 then 244   +1.5 / +1.6 / +1.0      -20.7 / -23.4 / -24.8     -0.01 / +0.06 / +0.18
+255 then 255   -2.7 / -1.1 / +8.9      -68.3 / -41.1 / +149.4    +0.07 / +0.15 / +0.28
+=============  ======================  ========================  ============================
+
+The current 160 ns after ``dump`` is read in the frame fired from rest, because at code 255 the next
+charge starts 142 ns after ``dump``. tx stayed within 0.152 V of ground through every charge (255 at
+70 C), which is the motional current through the 20 ohm short. Design review R25 had estimated +1.1
+and +2.0 mA at the next charge after 255 twice at 27 and 70 C; the rebuilt core leaves -41 and +149 uA.
+
+The model's plant (commit 7e51d58) follows the new hold, the drain and the short. It integrates the
+inductor, la and lx with the four body diodes and their junctions from ``dump`` until the network
+comes to rest, with the drain window's RC. On scratch decks of the core alone at the same pairs and
+temperatures, at the weak end, at nominal conditions and at the strong end, the change from the first
+frame to the second agreed with ngspice within 1.0 mV, and the current at the next charge within
+16 uA. Its power-up run of 162 conditions takes about 75 s against 20 s before, and the model bench
+took about 6.5 minutes a corner beside other runs.

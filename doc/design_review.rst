@@ -168,3 +168,39 @@ circuit and the plan for the step. Its findings follow.
        ``tests/rtl/tb_search.sv`` checks the bound against the 30 V charge time. The bench ``model``
        runs the 30 V search at 3.0 V with L and C0 at +20% at every corner and counts range errors, and
        the logic testbench has a case at that end.
+   * - R22
+     - After the bench core's rebuild la carries 20 pF and the body junctions, about 28 pF at the battery
+       voltage, so la rises by only 35 mV per mA of residual in the nanosecond before the recycle sense
+       is strobed, and the smallest residual read as flowing is about 10 mA against a 0 to 5 mA row.
+     - high
+     - la's capacitance is stated in the bench core with its reason: 5 pF of wiring and switch overlap
+       and the two body junctions of 5 pF at zero bias, about 12 pF at the battery voltage. The sense's
+       threshold, divider and strobe delay are chosen from it when the sense is built.
+     - Not built yet. The test comes with the recycle sense: a deck of the core alone ending ``rec`` at 2
+       to 10 mA at 3.0 and 4.2 V with 8 and 12 uH, then the recycle bench's residual row.
+   * - R23
+     - With la released at ``dump``, the motional branch still carried over at the weak end: at code 235
+       ``dump`` lasts 220 ns against the branch's 267 ns decay, and the frame after trial 240 was 55 to
+       57 mV off the same code from rest.
+     - medium
+     - The bench core's transducer short is on with ``chg`` or ``dump``, and holds about 40 ns past the
+       fall of ``dump`` so that it overlaps the clock before ``chg`` rises. tx is released as the
+       transfer begins.
+     - The bench ``weak30`` runs the 30 V search at 3.0 V with L and C0 at +20% in CI at tt, with own
+       rows on the code fired alone minus the ninth frame (50 mV), on ``range_err`` and on the model's
+       per-frame difference (20 mV). ``calibrate``'s own row ``alone_minus_ninth`` holds the same 50 mV
+       at every corner. ``make pulser-rest`` fires the weak end's code pairs on the core alone at 0, 27
+       and 70 C (design notes, The pulser at rest between frames).
+   * - R25
+     - The plan's duty condition (inductor within 1 mA of zero 240 ns after ``dump``) let a leftover
+       move the next 30 V pulse by 57 to 75 mV, and 240 ns holds only at coarse code 58.
+     - low
+     - The datasheet's condition is the inductor within 0.5 mA of zero 160 ns after ``dump`` (coarse
+       code 62) and the transducer held at ground until the transfer.
+     - ``make pulser-rest`` fires 235 twice, 240 then 232, 248 then 244 and 255 twice at the weak end at
+       0, 27 and 70 C, and prints the inductor current 160 ns after ``dump`` and at the next charge. The
+       datasheet takes its figures from that run.
+
+Findings R17 to R21 (the energy recycle), R24 (the solver option through the rebuilt core) and R26 to
+R28 (the wake-up and comparator benches) join the table with the parts that they guard, which are not
+built yet. ``signoff/pending`` lists them.
