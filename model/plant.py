@@ -223,7 +223,7 @@ class Plant:
         self.time = 0.0
         self.inductor = np.zeros(3)  # inductor current from la into lx, v(la), v(lx)
         self.inductor_time = 0.0
-        self.dump_time = 0.0  # last rise of dump
+        self.dump_time = -math.inf  # last rise of dump, long before the first frame
         self.window_v = self.vdd  # drain window's RC at that rise, dump high since reset
         self.last = None
 

@@ -107,7 +107,7 @@ def freewheeling(current):
     body diode."""
     pulser = plant.Plant(blocks())
     pulser.inductor = np.array([-current, 0.0, -float(pulser._body_volts(current))])
-    pulser.window_v = 0.0
+    pulser.window_v, pulser.dump_time = 0.0, 0.0
     return pulser, pulser._tx_waves(pulser.c0, True)
 
 
@@ -160,6 +160,13 @@ def test_transducer_short_must_outlast_the_gap_to_the_charge():
     pulser = plant.Plant(blocks(), bench={"short_r": 1e3})
     with pytest.raises(search.ParameterError, match="short ends"):
         pulser.fire(0.0, 4, 131, 52)
+
+
+def test_first_frame_finds_dump_high_since_long_before():
+    # At slow_cold the short's RC reaches a lower supply, and the first frame must still find it charged.
+    pulser = plant.Plant(blocks(vdd=1.08, run_delay_ns=3.0))
+    pulser.fire(0.0, 4, 131, 52)
+    assert pulser.last["held_v"] > 0
 
 
 def test_depletion_capacitance_at_known_biases():
