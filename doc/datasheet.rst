@@ -174,10 +174,7 @@ Performance
 -----------
 
 Each row is the specification's limit or the project's own, with the figure at each corner from the CI
-run of commit 00f48cf (``make test`` in a fresh clone), and ``wakeup``, ``average_current`` and
-``cal30_error`` from ``signoff sim`` runs of commit 9431e97, the final circuit. Commit 00f48cf ran the
-whole circuit with chgtol at 0.1 pC, and its ``wakeup`` stopped at fast_hot, so 9431e97 runs it with
-the default again (README, Results). Figures
+run of commit 8f2e00b (``make test`` in a fresh clone, both configurations SIGNOFF PASS). Figures
 marked *extracted* come from whole-circuit or block benches with the comparator and the bank simulated
 from their capacitance-only extraction and the reference string, the delay line and the kit's buffers
 from their schematics. Figures marked *model* come from the Python model, whose block parameters the
@@ -195,21 +192,45 @@ same bench simulated on that netlist at the corner.
      - From
    * - 30 V level after eight pulses (``cal30_error``)
      - +-0.6 V
-     - -0.097 V
-     - +0.010 V
+     - -0.098 V
+     - +0.009 V
      - +0.009 V
      - extracted
+   * - Final 30 V code fired alone minus the ninth frame (``alone_minus_ninth``)
+     - +-50 mV
+     - -1.6 mV
+     - -1.9 mV
+     - -2.6 mV
+     - extracted
+   * - The same at 3.0 V with L and C0 at +20% (``weak30_alone_minus_ninth``)
+     - +-50 mV
+     - -2.2 mV
+     - 
+     - 
+     - extracted
+   * - ``range_err`` after that weak-end search (``weak30_range``)
+     - 0
+     - 0
+     - 
+     - 
+     - extracted
+   * - Model's held voltage minus the transistors' over that search's nine frames (``weak30_model_frames``)
+     - 20 mV
+     - 6.7 mV
+     - 
+     - 
+     - model, extracted
    * - Five levels over battery, L, C0, top capacitor and +-3 sigma offset (``levels_error``)
      - 1.0 V
-     - 0.943 V
-     - 0.867 V
-     - 0.945 V
+     - 0.343 V
+     - 0.378 V
+     - 0.358 V
      - model
    * - The same, stretch row (``levels_error_stretch``)
      - 0.6 V
-     - 0.943 V (missed)
-     - 0.867 V (missed)
-     - 0.945 V (missed)
+     - 0.343 V
+     - 0.378 V
+     - 0.358 V
      - model
    * - Model's final 30 V code minus the transistors' (``model_agreement``)
      - +-1 fine step
@@ -219,7 +240,7 @@ same bench simulated on that netlist at the corner.
      - model and extracted
    * - Five levels after the power-up search (``startup_levels``)
      - 1.0 V
-     - 0.097 V
+     - 0.094 V
      - 
      - 
      - extracted
@@ -237,9 +258,9 @@ same bench simulated on that netlist at the corner.
      - extracted
    * - Model's held voltage minus the transistors' over the nine 30 V frames (``model_frames``)
      - 20 mV
-     - 4.4 mV
-     - 5.6 mV
-     - 4.4 mV
+     - 4.2 mV
+     - 5.2 mV
+     - 3.7 mV
      - model, extracted
    * - Slowest wake of the reference from a rail, taps 3, 52 and 91 (``ref_wake_lead``)
      - 538 ns
@@ -249,7 +270,7 @@ same bench simulated on that netlist at the corner.
      - schematic
    * - Comparator offset sigma, 30 samples at 0.8 V (``offset_sigma``)
      - 3 mV
-     - 1.35 mV (95% interval 1.08 to 1.82 mV)
+     - 1.35 mV
      - 
      - 
      - extracted
@@ -279,9 +300,9 @@ same bench simulated on that netlist at the corner.
      - extracted
    * - Largest step between charge times, 0 and 70 C (``fine_step``)
      - 7 ns
-     - 5.39 ns
-     - 5.26 ns
-     - 5.23 ns
+     - 5.34 / 5.39 ns
+     - 5.26 / 5.09 ns
+     - 5.14 / 5.23 ns
      - schematic
    * - Tap error 620 ns after the delay line wakes (``delay_wake``)
      - 0.5 ns
@@ -330,13 +351,10 @@ Main curves
 
 Runs named with the curves:
 
-- A: ``calibrate`` at the three corners in the CI run of commit 00f48cf (whole circuit with chgtol at
-  0.1 pC).
-- B: ``model`` at the three corners in the CI run of commit 00f48cf.
-- C: the CI run of commit fb58c5b. The circuits have not changed since, only the bench pulser's body
-  diode (design notes).
-- D: ``signoff sim signoff/ampcal.toml current`` at tt on commit 9fb9d82, which differs from 9431e97 by
-  the bench pulser's ``la`` capacitance, with the same figure.
+- A: ``calibrate`` at the three corners in the CI run of commit 8f2e00b.
+- B: ``model`` at the three corners in the same run.
+- C: ``startup`` at tt in the same run.
+- D: ``current`` at tt in the same run.
 
 The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``offset``, ``delay``,
 ``current``), ``scripts/plot_startup.py`` and ``scripts/plot_layout.py`` from the runs named with them.
@@ -346,8 +364,8 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``o
    Held transducer voltage at every frame of the 30 V search and the ninth pulse, on transistors, with
    the model's held voltage from the block parameters of the same bench (run A). The delay line is
    trimmed, so the corners lie on one curve. The right panel gives the model's error when it fires the
-   same nine frames in sequence, with the inductor's freewheel carried from frame to frame. It stays
-   within 6 mV at every corner (own row ``model_frames``).
+   same nine frames in sequence, with the transducer and the inductor carried from frame to frame. It
+   stays within 5.2 mV at every corner (own row ``model_frames``).
 
 .. figure:: levels_error.png
 
@@ -356,8 +374,8 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``o
    ``make model-sweep`` on commit 9d6efd2 (battery in 0.1 V steps, L and C0 in 5% steps, 6318
    conditions a corner). The worst level was 0.382 V off at tt (30 V), 0.415 V at slow_cold (15 V) and
    0.368 V at fast_hot (20 V), with no range error. Solid lines are the highest error, dashed the lowest.
-   This sweep predates the model's freewheel between frames, which puts the 30 V level at 3.0 V with
-   L and C0 at +20% about 0.75 V higher (design notes), and it has not been rerun since.
+   This sweep predates the rebuilt bench pulser core and the model that follows it, and it has not been
+   rerun since. The model bench of run B, on the coarser grid of CI, gives 0.343, 0.378 and 0.358 V.
 
 .. figure:: offset_histogram.png
 

@@ -950,5 +950,14 @@ inductor, la and lx with the four body diodes and their junctions from ``dump`` 
 comes to rest, with the drain window's RC. On scratch decks of the core alone at the same pairs and
 temperatures, at the weak end, at nominal conditions and at the strong end, the change from the first
 frame to the second agreed with ngspice within 1.0 mV, and the current at the next charge within
-16 uA. Its power-up run of 162 conditions takes about 75 s against 20 s before, and the model bench
-took about 6.5 minutes a corner beside other runs.
+16 uA. In the CI run of commit 8f2e00b the model's 162 conditions took 86 to 87 s a corner, and the
+whole model bench, with its block simulations, 6.9 to 7.5 minutes.
+
+In the CI run of commit 8f2e00b ``calibrate``'s code fired alone held 1.6, 1.9 and 2.6 mV less than
+its ninth frame at tt, slow_cold and fast_hot (own row ``alone_minus_ninth``, 50 mV). The bench
+``weak30`` (``scripts/weak_30v.py``, the same as ``make weak-30v``) ran the 30 V search at 3.0 V with L
+and C0 at +20% at tt. It ended on code 224 without ``range_err``, 0.118 V below 30 V, with the code
+fired alone 2.2 mV below the ninth frame, and the model fired on the same nine frames within 6.7 mV of
+the transistors. With the old core the same search had ended on code 235 (note The 30 V level at the
+weak end), because every frame after the first held low. The model bench read ``levels_error`` = 0.343,
+0.378 and 0.358 V, and every corner's worst level is now at 4.2 V with the offset at -3 sigma.

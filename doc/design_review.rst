@@ -23,8 +23,8 @@ failing case they showed, its severity, the fix taken into the plan, and the tes
        datasheet states the Q condition. The model carries the C0 and motional state frame to frame.
      - ``calibrate`` fires the final code alone after the search and prints ``alone_minus_ninth_v``
        at every corner. The model (``model/plant.py``) runs the 40 search frames on one transducer
-       state, with the inductor's freewheel through the low-side body diode carried into the next
-       charge, and ``tests/test_model.py`` checks that a frame after another differs from one alone.
+       state, with the inductor's hold and drain after each frame carried into the next charge, and
+       ``tests/test_model.py`` checks that a frame after another differs from one alone.
        The own row ``model_frames`` holds the model within 20 mV of the transistors on every one of
        ``calibrate``'s nine frames at every corner.
    * - R2

@@ -33,38 +33,37 @@ without changing the stored codes.
 
 ## Results
 
-Every binding row of both configurations is met, but CI has not run whole on the final tree. The table
-gives the figure at tt / slow_cold / fast_hot from the CI run of commit 00f48cf in a fresh clone
-(`.ci/run`), with `wakeup`, `average_current` and `cal30_error` from `signoff sim` runs of commit
-9431e97, the final circuit. Commit 00f48cf set chgtol to 0.1 pC in the whole-circuit runs, and its
-`wakeup` run from 1.0 V stopped at fast_hot with "Timestep too small", so that CI run ended SIGNOFF
-FAIL on that bench alone. Commit 9431e97 runs the whole circuit with ngspice's default chgtol again and
-gives the bench pulser's `la` node the 20 pF of its switch junctions, which the solver needed at
-slow_cold (design notes, Whole-circuit rate). `make accuracy-check` kept every code and decision of the
-30 V search, and every held voltage within 1.3 mV, with and without the option. The figures of
-`startup` in the table are from the CI run of 00f48cf.
-In every transistor run the comparator and the bank are simulated from their capacitance-only
-extraction, and the reference string, the delay line and the kit buffers from their schematics. The
-model takes its block parameters from simulations of the same netlist, which its bench runs at the
-corner. The datasheet (`doc/datasheet.rst`) has the same table for an integrator, with the main curves.
+Every binding row and every row of the project's own is met, and both configurations ended SIGNOFF
+PASS in the CI run of commit 8f2e00b in a fresh clone (`.ci/run` with an empty HOME, 2846 s on eight
+cores). The table gives every figure at tt / slow_cold / fast_hot from that one run. Commit ae02aff,
+which follows it, changes only the model's state before its first frame (a frame fired at time zero,
+which no CI bench does) and the documents. In every transistor run the comparator and the bank are
+simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
+buffers from their schematics. The model takes its block parameters from simulations of the same
+netlist, which its bench runs at the corner. The datasheet (`doc/datasheet.rst`) has the same table for
+an integrator, with the main curves.
 
 | row | limit | tt / slow_cold / fast_hot | from |
 |---|---|---|---|
-| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.097 / +0.010 / +0.009 V | extracted |
-| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`) | 1.0 V | 0.943 / 0.867 / 0.945 V | model |
-| the same, stretch row (`levels_error_stretch`) | 0.6 V | missed, as above | model |
+| 30 V level after eight pulses (`cal30_error`) | +-0.6 V | -0.098 / +0.009 / +0.009 V | extracted |
+| the final 30 V code fired alone minus the ninth frame (`alone_minus_ninth`, own row) | +-50 mV | -1.6 / -1.9 / -2.6 mV | extracted |
+| the same at 3.0 V with L and C0 at +20% (`weak30_alone_minus_ninth`, own row) | +-50 mV | -2.2 mV | extracted |
+| `range_err` after that weak-end search (`weak30_range`, own row) | 0 | 0 | extracted |
+| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`) | 1.0 V | 0.343 / 0.378 / 0.358 V | model |
+| the same, stretch row (`levels_error_stretch`) | 0.6 V | met, as above | model |
 | model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted |
-| model's held voltage minus the transistors' over the nine 30 V frames (`model_frames`, own row) | 20 mV | 4.4 / 5.6 / 4.4 mV | model, extracted |
-| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.097 V | extracted |
+| model's held voltage minus the transistors' over the nine 30 V frames (`model_frames`, own row) | 20 mV | 4.2 / 5.2 / 3.7 mV | model, extracted |
+| the same at the weak end (`weak30_model_frames`, own row) | 20 mV | 6.7 mV | model, extracted |
+| all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.094 V | extracted |
 | drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | extracted |
 | wake-up to first valid comparison (`wakeup`) | 1000 ns | 708 / 711 / 707 ns | extracted |
 | slowest wake of the reference from a rail (`ref_wake_lead`, own row) | 538 ns | 344.8 / 529.7 / 294.8 ns | schematic |
-| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV (95% interval 1.08 to 1.82 mV) | extracted |
+| comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV | extracted |
 | comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 129 / 117 / 143 uV | extracted |
 | average analog current at 10 kHz (`average_current`) | 1 uA | 0.379 uA | extracted |
 | trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | -0.65 / -9.30 / +9.80% | extracted |
 | strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.4 / 12.1 / 8.9 ns | extracted |
-| largest step between charge times, 0 and 70 C (`fine_step`, own row) | 7 ns | 5.39 / 5.26 / 5.23 ns | schematic |
+| largest step between charge times, 0 and 70 C (`fine_step`, own row) | 7 ns | 5.34 and 5.39 / 5.26 and 5.09 / 5.14 and 5.23 ns | schematic |
 | tap error 620 ns after the delay line wakes (`delay_wake`, own row) | 0.5 ns | 0.0007 / 0.0026 / 0.0067 ns | schematic |
 | logic testbench against the model, 25 cases (`logic_bench`) | 0 checks | 0 | RTL |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL |
@@ -72,42 +71,50 @@ corner. The datasheet (`doc/datasheet.rst`) has the same table for an integrator
 | setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.56 / 0.093 ns | routed |
 | routing violations (`flow_route`) | 0 | 0 | routed |
 
-The levels row rose from 0.38 V to 0.94 V when the model learned the inductor's freewheel between
-frames: at 3.0 V with L and C0 at +20% each 30 V search frame holds about 0.75 V less than the same
-code fired alone (design notes). The row is still met and the stretch row is missed.
+The bench pulser core now rests between frames (design notes, The pulser at rest between frames). Its
+return switch grounds la only from the end of the charge until `dump` rises, the inductor's leftover
+current drains into the battery through the charge switch's body diode, and the transducer is shorted
+through the charge. Before, the weak end's search frames each held about 0.7 V less than the same code
+fired alone, and `levels_error` read 0.943 / 0.867 / 0.945 V in the CI run of 00f48cf. Every corner's
+worst level is now at 4.2 V with the offset at -3 sigma (30 V at tt and fast_hot, 10 V at slow_cold),
+no longer at the weak end. At the weak end (3.0 V, L and C0 at +20%) the transistors' 30 V search ended
+on code 224, 0.118 V low, where it ended on 235 with the old core, and the model ended on 225.
 
 The trim found at 27 C was 31 for tt, 14 for the slow process and 53 for the fast one (pins 0 to 63,
-32 nominal), and the delay line's trim 7, 12 and 5. The model found the same trims. Its worst level
-at every corner was 30 V at 3.0 V with L and C0 at +20% and the offset at +3 sigma, on code 238 or
-239, with no range error in any of the 162 conditions of a corner. The model took its offset sigma
-from 60 samples at the tap that the corner's trim selects: 1.33, 1.24 and 1.50 mV.
-The drawn core's configuration passed whole (DRC with zero errors, LVS, both rows, and the planted
-layout fault caught), with areas of 660 um2 for the comparator and 0.103 mm2 for the bank.
+32 nominal), and the delay line's trim 7, 12 and 5. The model found the same trims, with no range error
+in any of the 162 conditions of a corner. It took its offset sigma from 60 samples at the tap that the
+corner's trim selects: 1.33, 1.24 and 1.50 mV. The drawn core's configuration passed whole (DRC with
+zero errors, LVS, both rows, and the planted layout fault caught), with areas of 660 um2 for the
+comparator and 0.103 mm2 for the bank.
 
 The four planted faults are two circuit slips, one layout slip and one logic slip, and the CI run of
-00f48cf caught every one. The string fault gives the string's switch the enable of the wrong phase, so
+8f2e00b caught every one. The string fault gives the string's switch the enable of the wrong phase, so
 the string draws current in power-down (`average_current` read 17.51 uA). The model's fault marks seven
-units of the 30 V group as base units (`levels_error` read 1.59, 1.52 and 1.72 V at tt, slow_cold and
-fast_hot). The layout fault of the core configuration moves one unit of the bank to the wrong group
-(LVS). The logic fault keeps a trial bit on an invalid decision, and the logic testbench found 35
-failures with it.
+units of the 30 V group as base units (`levels_error` read 1.52 to 1.72 V over the three corners). The
+layout fault of the core configuration moves one unit of the bank to the wrong group (LVS). The logic
+fault keeps a trial bit on an invalid decision, and the logic testbench found 35 failures with it.
 
 No row of the specification stands unmet, so none is carried as out of reach after three recorded
-attempts. `signoff/pending` holds three items of the project's own: `ci_time` (CI runs longer than its
-30-minute aim, below), `rate_goal` (the whole circuit runs 1.95 times faster than before, short of the
-goal of twice, after three recorded attempts) and `recycle` (the energy-recycling calibration that the
-specification announces is not built yet).
+attempts. `signoff/pending` holds four items of the project's own: `ci_time` (CI runs longer than its
+30-minute aim, below), `rate_goal` (the whole circuit runs 1.95 times faster with chgtol at 0.1 pC,
+short of the goal of twice, after three recorded attempts, and the option is not taken), `recycle` (the
+energy-recycling calibration that the specification announces is not built yet) and `bench_repairs`
+(design review R26 to R28 on the wake-up and comparator benches, not built yet).
 
-Runs outside CI, each recorded in the design notes: a reset inside the first 30 V charge left 0.0000 V on
-the transducer when the restarted search released `dump` (`make reset-run`); the 30 V search at 3.0 V
-with L and C0 at +20% ended on code 235, 0.05 V low, with no `range_err` (`make weak-30v`); and the
-offset sigma was 1.24 mV at slow_cold and 1.44 mV at fast_hot, but 3.06 mV at slow_cold with the common
-mode at tap 91 (`make offset-corners`). Every block worked at the nine crossed corners (`make crossed`),
-where the reference's slowest wake was 443 ns (tap 3 from 1.0 V at ss_hot). With 60 seeds at tt on
-the schematic, the offset sigma was 1.42 mV (95% interval 1.21 to 1.73 mV) for the split input pair
-and 1.89 mV (1.60 to 2.30 mV) for a whole-device pair in a scratch copy (`make offset-pairs`). The
-30 V search at tt with the kit's mismatch on six seeds, at the trim found without mismatch, ended on
-codes 130 and 131 with errors from -0.100 to +0.024 V (`make mismatch-30v`).
+`make pulser-rest` fires the weak end's code pairs on the bench core alone at 0, 27 and 70 C. On commit
+7d28ae4 every second frame held within 8.9 mV of the same code fired from rest (255 twice at 70 C), the
+next charge started within 0.15 mA, and the inductor was within 0.28 mA of zero 160 ns after `dump`.
+
+These runs outside CI were made on earlier trees, before the bench core was rebuilt, and have not been
+rerun since. Each is recorded in the design notes: a reset inside the first 30 V charge left 0.0000 V
+on the transducer when the restarted search released `dump` (`make reset-run`), and the offset sigma
+was 1.24 mV at slow_cold and 1.44 mV at fast_hot, but 3.06 mV at slow_cold with the common mode at tap
+91 (`make offset-corners`). Every block worked at the nine crossed corners (`make crossed`), where the
+reference's slowest wake was 443 ns (tap 3 from 1.0 V at ss_hot). With 60 seeds at tt on the
+schematic, the offset sigma was 1.42 mV (95% interval 1.21 to 1.73 mV) for the split input pair and
+1.89 mV (1.60 to 2.30 mV) for a whole-device pair in a scratch copy (`make offset-pairs`). The 30 V
+search at tt with the kit's mismatch on six seeds, at the trim found without mismatch, ended on codes
+130 and 131 with errors from -0.100 to +0.024 V (`make mismatch-30v`).
 
 | layout | |
 |---|---|
@@ -115,7 +122,7 @@ codes 130 and 131 with errors from -0.100 to +0.024 V (`make mismatch-30v`).
 
 ![Power-up search and operating pulses at tt](doc/startup_tt.png)
 
-The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the CI run of fb58c5b: the
+The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the CI run of 8f2e00b: the
 held transducer voltage at every strobe of the 40 search frames and the four operating pulses (10 V
 twice at 3.6 V, 30 V at 4.2 V and at 3.0 V), and the eighth 30 V frame with att scaled to the
 transducer. The layouts are drawn by `scripts/plot_layout.py` from the GDS that `make layout` builds.
@@ -128,18 +135,20 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP kit under `$PDK_ROOT`, and `si
     make          # installs numpy, scipy, matplotlib, pytest and cocotb, runs the typical power-up calibration, plots it
     make test     # all of CI: unit tests, Icarus tests of the logic, the layouts, then signoff run on both configurations
 
-`make` runs the whole circuit's power-up calibration at tt, which took 43 minutes in the CI run of
-fb58c5b. It prints every search frame as it ends, with the minutes taken, and writes the calibration's
-figures to `build/run/startup.txt`. `make layout` builds the drawn comparator and bank
-from their Magic scripts into `build/layout`, and `python3 scripts/plot_layout.py GDS PNG` draws a
-layout. `make flow` takes the logic through the kit's OpenROAD flow (`flow/run_flow.py`, about 5
+`make` runs the whole circuit's power-up calibration at tt with every block from its schematic, so its
+level errors are not CI's, whose `startup` runs the same search on the extracted comparator and bank
+(29.0 minutes in the CI run of 8f2e00b). It prints every search frame as it ends, with the minutes
+taken, and writes the calibration's figures to `build/run/startup.txt`. `make layout` builds the drawn
+comparator and bank from their Magic scripts into `build/layout`, and `python3 scripts/plot_layout.py
+GDS PNG` draws a layout. `make flow` takes the logic through the kit's OpenROAD flow (`flow/run_flow.py`, about 5
 minutes) and draws the routed block, and `make logic` runs the logic's cocotb testbench and its reset
 test. These targets run outside CI, and their last results are in the documents:
 
 | target | what it runs | result kept in |
 |---|---|---|
 | `make reset-run` | a reset inside the first 30 V charge at 4.2 V with L and C0 at -20% | `doc/design_notes.rst` |
-| `make weak-30v` | the 30 V search at 3.0 V with L and C0 at +20% | `doc/design_notes.rst` |
+| `make weak-30v` | the bench `weak30` of CI (the 30 V search at 3.0 V with L and C0 at +20%, then the code alone and the model) with the hand header | `doc/design_notes.rst` |
+| `make pulser-rest` | the bench pulser core alone firing the weak end's code pairs at 0, 27 and 70 C, against the same codes from rest | `doc/design_notes.rst` |
 | `make crossed` | each block's shortest bench at nine crossed corners | `doc/crossed_corners.rst` |
 | `make offset-corners` | the offset sigma at slow_cold and fast_hot, and at tap 91 (0.956 V) at slow_cold | `doc/design_notes.rst` |
 | `make model-sweep` | the model with battery in 0.1 V steps and L and C0 in 5% steps at every corner | `doc/datasheet.rst` |
@@ -176,6 +185,7 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 |---|---|
 | transmit request | `tx_req` high for at least two clocks, with `level` held while it is high |
 | transducer | motional Q of about 3 or less, so a frame 2 us after another starts from rest |
+| pulser at rest | the inductor within 0.5 mA of zero 160 ns after `dump` rises, and the transducer held at ground until the transfer |
 | top capacitor | 2 pF +-2.5% (C0G) |
 | reference | 1.0 V on `vref` |
 
@@ -195,15 +205,19 @@ first two trim trials) took, run side by side on the same machine:
 That is 1.95 times the rate, short of the goal of twice, and the 30 V search of `make accuracy-check`
 kept every code and decision with the option. But `wakeup` stopped with "Timestep too small" at
 fast_hot in the CI run of 00f48cf, and `startup` took 40.4 minutes there against 40.7 before. The whole
-circuit therefore runs with the default again (commit 9431e97, with 20 pF on the bench pulser's `la`),
-at about 2.5 us of circuit time a minute, and `make rate --candidate` and `make accuracy-check` keep
-the option for the next attempt. This stands in `signoff/pending` as `rate_goal`.
+circuit therefore runs with the default again, and `make rate --candidate` and `make accuracy-check`
+keep the option for the next attempt. The rebuilt bench pulser core (commit 3016938) grounds `la`
+again about 200 ns after `dump` rises, so the idle tank is overdamped, and holds about 12 pF on `la`
+instead of the 20 pF that commit 9431e97 had given it. The option has not been tried through that
+core yet. This stands in `signoff/pending` as `rate_goal`.
 
-The CI run of 00f48cf took 4147 s on eight cores and ended SIGNOFF FAIL on `wakeup` alone, with the
-core configuration SIGNOFF PASS. `startup` (trim search, settle frame, 40 search frames, four operating
-pulses 5 us apart) was the longest bench at 40.4 minutes, the model bench took 13.9 to 15.6 minutes a
-corner and `calibrate` 21.5 minutes, and the planted faults ran after the rows. CI stays over its aim
-of 30 minutes, which stands in `signoff/pending` as `ci_time`.
+The CI run of 8f2e00b took 2846 s on eight cores, and both configurations ended SIGNOFF PASS. The
+sign-off report gives 1952 s for the rows of the whole circuit's configuration and 882 s for its three
+planted faults, which run after them. The command benches' own minutes add up to 116.8: `startup`
+(trim search, settle frame, 40 search frames, four operating pulses 5 us apart) 29.0, `weak30` 14.9,
+`calibrate` 13.2 to 14.0 a corner, the model bench 6.9 to 7.5 a corner, `wakeup` 3.2 to 3.5 a corner
+and `current` 1.0. CI stays over its aim of 30 minutes, which stands in `signoff/pending` as
+`ci_time`.
 
 ## Notes on the benches
 ## Notes on the benches
