@@ -44,6 +44,15 @@ def model_code(setting, searched, conditions=None):
     return trim, found.calibration.codes[search.TOP_LEVEL], found.searched_v[search.CODE_BITS - 1], held
 
 
+def print_frame_agreement(model_frames, searched):
+    """The model's held voltage minus the transistors' on each frame, and the largest."""
+    for index, (model_v, frame) in enumerate(zip(model_frames, searched), 1):
+        print(f"frame{index}_model_minus_mv = {1e3 * (model_v - frame.held_v):.1f}")
+    worst, frame = calibration.worst_frame_difference(model_frames, [frame.held_v for frame in searched])
+    print(f"model_frame_error_worst_frame = {frame + 1}")
+    print(f"model_frame_error_max_mv = {1e3 * abs(worst):.1f}")
+
+
 def main():
     setting = simulate.Setting("calibrate")
     trim, judged = simulate.trim_search(setting)
@@ -75,11 +84,7 @@ def main():
     print(f"model_cal30_code = {model_final}")
     print(f"model_eighth_held_v = {model_eighth_v:.4f}")
     print(f"model_code_diff = {model_final - final.code}")
-    for index, (model_v, frame) in enumerate(zip(model_frames, searched), 1):
-        print(f"frame{index}_model_minus_mv = {1e3 * (model_v - frame.held_v):.1f}")
-    worst, frame = calibration.worst_frame_difference(model_frames, [frame.held_v for frame in searched])
-    print(f"model_frame_error_worst_frame = {frame + 1}")
-    print(f"model_frame_error_max_mv = {1e3 * abs(worst):.1f}")
+    print_frame_agreement(model_frames, searched)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import calibrate
 import measure
 import simulate
-from model import calibration, search
+from model import search
 
 # The weak end of the 30 V range: 3.0 V battery, inductor and C0 at +20%, about 1360 ns of charge.
 CASE = [".param vbat=3.0 lind=12u c0=564p"]
@@ -45,11 +45,7 @@ def main():
     model_trim, model_final, _, model_frames = calibrate.model_code(setting, searched, CONDITIONS)
     print(f"model_trim = {model_trim}")
     print(f"model_weak30_code = {model_final}")
-    for index, (model_v, frame) in enumerate(zip(model_frames, searched), 1):
-        print(f"frame{index}_model_minus_mv = {1e3 * (model_v - frame.held_v):.1f}")
-    worst, frame = calibration.worst_frame_difference(model_frames, [frame.held_v for frame in searched])
-    print(f"model_frame_error_worst_frame = {frame + 1}")
-    print(f"model_frame_error_max_mv = {1e3 * abs(worst):.1f}")
+    calibrate.print_frame_agreement(model_frames, searched)
 
 
 if __name__ == "__main__":
