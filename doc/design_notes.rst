@@ -912,7 +912,7 @@ every corner's worst case at the weak end of the 30 V level (note The freewheel 
   about 12 pF at the battery voltage. The 20 pF of commit 9431e97 is gone. With the junctions on la and
   la grounded outside the drain, every whole-circuit bench ran through at its corners without it.
 
-Two failures came up on the way.
+Four failures came up on the way.
 
 - The first ``make pulser-rest`` run left tx at up to 0.47 V when the charge began (255 twice at 70 C).
   The short opened at clock 4 with ``dump``, and the motional branch charged the floating C0 in the
@@ -925,6 +925,15 @@ Two failures came up on the way.
   lx at a Q of about 5. The return switch now closes again about 200 ns after ``dump`` rises (a 300 ns
   RC on ``dump``), when the drain has long ended, so the idle tank is overdamped. The cut deck then ran
   through.
+- Redrawing the datasheet's held-voltage curve from the CI run of 8f2e00b stopped with "the transducer
+  short ends 3.3 ns before the charge" at slow_cold. The model fired a frame at time zero as if ``dump``
+  had only just risen, so the short's RC had not charged. It now takes ``dump`` as high since long before
+  the first frame (commit ae02aff), and a unit test fires that frame at 1.08 V. Every frame of the CI
+  benches starts after the settle frame or 600 ns into an operating frame. Fired by a scratch script on
+  the block parameters and codes of ``calibrate`` and ``weak30`` in that run, the model's held voltages
+  and final codes were the same to 0.1 mV before and after.
+- Parallel hand runs of ``make pulser-rest`` could read the run-time ``.spiceinit`` while another run
+  rewrote it. It is now written to a temporary file and renamed (commit 0898367).
 
 ``make pulser-rest`` (``scripts/pulser_rest.py``) fires the weak end's code pairs on the core alone,
 with ideal ``chg`` and ``dump`` on the search's frame timing (tt, 3.0 V, 12 uH, 564 pF). Each second

@@ -35,9 +35,11 @@ without changing the stored codes.
 
 Every binding row and every row of the project's own is met, and both configurations ended SIGNOFF
 PASS in the CI run of commit 8f2e00b in a fresh clone (`.ci/run` with an empty HOME, 2846 s on eight
-cores). The table gives every figure at tt / slow_cold / fast_hot from that one run. Commit ae02aff,
-which follows it, changes only the model's state before its first frame (a frame fired at time zero,
-which no CI bench does) and the documents. In every transistor run the comparator and the bank are
+cores). The table gives every figure at tt / slow_cold / fast_hot from that one run. The commits after
+it change only the model's state before its first frame (a frame fired at time zero, which no CI bench
+does), the printing of the model's frame agreement, which `calibrate` and `weak30` now share, and the
+documents. On commit 1d1a1ec, `signoff sim` of `calibrate` and `weak30` at tt and of `logic_bench` gave
+the same figures as the CI run. In every transistor run the comparator and the bank are
 simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
 buffers from their schematics. The model takes its block parameters from simulations of the same
 netlist, which its bench runs at the corner. The datasheet (`doc/datasheet.rst`) has the same table for
