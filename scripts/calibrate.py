@@ -8,8 +8,7 @@ import simulate
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, calibration, plant, search  # noqa: E402
 
-PULSER = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
-                    "xtop tx att 0 top_cap", "vtx_req tx_req 0 0"])
+PULSER = simulate.BENCH_PULSER + "\nvtx_req tx_req 0 0"
 START_S = simulate.RESET_RELEASE_S + simulate.SETTLE_S + 10e-9
 
 
@@ -53,37 +52,46 @@ def print_frame_agreement(model_frames, searched):
     print(f"model_frame_error_max_mv = {1e3 * abs(worst):.1f}")
 
 
+def search_and_alone(setting, trim, overrides=(), extra=()):
+    """The 30 V search's eight frames and its final code fired again as a ninth, then that code fired alone
+    in a run of its own. Returns the search's traces, its nine frames and the frame fired alone."""
+    traces = held_traces(setting, "search30", simulate.compile_logic(setting, "cal30", "frames30"), trim, 9,
+                         overrides, extra)
+    searched = measure.frames(traces, setting.vdd)
+    if len(searched) != 9 or any(frame.level != 4 for frame in searched):
+        raise simulate.SimulationError(f"{len(searched)} frames at levels {[frame.level for frame in searched]}, nine at 30 V expected")
+    final = measure.search_result(searched[:8])
+    if final is None or searched[8].code != final.code:
+        raise simulate.SimulationError(f"the ninth pulse fired {searched[8].code}, the search kept {final.code if final else 'nothing'}")
+    for index, frame in enumerate(searched, 1):
+        print(f"frame{index}_code = {frame.code}")
+        print(f"frame{index}_held_v = {frame.held_v:.4f}")
+
+    # The same code with no frame before it, as an operating pulse fires it
+    logic = simulate.compile_logic(setting, "alone30", "frames30", [("ALONE_CODE", final.code)])
+    alone = held_frames(setting, "alone30", logic, trim, 1, overrides)
+    if len(alone) != 1 or alone[0].code != final.code:
+        raise simulate.SimulationError("the code fired alone did not fire once")
+    return traces, searched, alone[0]
+
+
 def main():
     setting = simulate.Setting("calibrate")
     trim, judged = simulate.trim_search(setting)
     print(f"trim = {trim}")
     print(f"trim_trials = {len(judged)}")
 
-    searched = held_frames(setting, "search30", simulate.compile_logic(setting, "cal30", "frames30"), trim, 9)
-    if len(searched) != 9 or any(frame.level != 4 for frame in searched):
-        raise simulate.SimulationError(f"{len(searched)} frames at levels {[frame.level for frame in searched]}, nine at 30 V expected")
-    final = measure.search_result(searched[:8])
+    _, searched, alone = search_and_alone(setting, trim)
     ninth = searched[8]
-    if final is None or ninth.code != final.code:
-        raise simulate.SimulationError(f"the ninth pulse fired {ninth.code}, the search kept {final.code if final else 'nothing'}")
-    for index, frame in enumerate(searched, 1):
-        print(f"frame{index}_code = {frame.code}")
-        print(f"frame{index}_held_v = {frame.held_v:.4f}")
-
-    alone = held_frames(setting, "alone30", simulate.compile_logic(setting, "alone30", "frames30", [("ALONE_CODE", final.code)]),
-                        trim, 1)
-    if len(alone) != 1 or alone[0].code != final.code:
-        raise simulate.SimulationError("the code fired alone did not fire once")
-
-    print(f"cal30_code = {final.code}")
+    print(f"cal30_code = {ninth.code}")
     print(f"cal30_error_v = {ninth.held_v - 30.0:.4f}")
-    print(f"alone_minus_ninth_v = {alone[0].held_v - ninth.held_v:.4f}")
+    print(f"alone_minus_ninth_v = {alone.held_v - ninth.held_v:.4f}")
 
     model_trim, model_final, model_eighth_v, model_frames = model_code(setting, searched)
     print(f"model_trim = {model_trim}")
     print(f"model_cal30_code = {model_final}")
     print(f"model_eighth_held_v = {model_eighth_v:.4f}")
-    print(f"model_code_diff = {model_final - final.code}")
+    print(f"model_code_diff = {model_final - ninth.code}")
     print_frame_agreement(model_frames, searched)
 
 

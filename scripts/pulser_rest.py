@@ -1,5 +1,4 @@
 import dataclasses
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +15,6 @@ from model import plant, search  # noqa: E402
 PAIRS = ((235, 235), (240, 232), (248, 244), (255, 255))
 CELSIUS = (0, 27, 70)
 WORKERS = 3
-FOLDER = simulate.ROOT / "build" / "run" / "pulser_rest"
 # The weak end of the 30 V level: 3.0 V battery, inductor and C0 at +20%.
 CASE = [".param vbat=3.0", ".param lind=12u", ".param c0=564p"]
 VDD = 1.2
@@ -29,8 +27,6 @@ TRACES = {"v(tx)": "tx", "l.xcore.lind#branch": "inductor", "v(chg)": "chg", "v(
 FIGURES = ("current_at_second_charge_ma", "current_160ns_after_dump_ma", "current_160ns_after_rest_dump_ma",
            "second_minus_first_v", "second_minus_rest_v", "tx_during_charge_max_v")
 HELD = ("held_rest_v", "held_first_v", "held_second_v")
-CORE = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
-                  "xtop tx att 0 top_cap"])
 
 
 @dataclasses.dataclass
@@ -161,7 +157,7 @@ def deck(setting, first, second, celsius):
                f"linearize {' '.join(TRACES)}", "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {' '.join(TRACES)}"]
     lines = [f"* Bench pulser core alone, {first} then {second} and {second} from rest, {celsius} C", setting.header,
              f".temp {celsius}", f'.include "{simulate.STDCELLS}"', f'.include "{simulate.ROOT / "bench" / "pulser.spice"}"',
-             *CASE, f"vsupply vdd 0 {setting.vdd}", sources(frames, setting.vdd), CORE,
+             *CASE, f"vsupply vdd 0 {setting.vdd}", sources(frames, setting.vdd), simulate.BENCH_PULSER,
              ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -176,7 +172,6 @@ def run_pair(setting, first, second, celsius):
 
 
 def main():
-    os.environ["SIGNOFF_DIR"] = str(FOLDER)
     setting = simulate.Setting("pulser_rest")
     if setting.from_tool or setting.process != "tt" or setting.vdd != VDD:
         raise simulate.SimulationError(f"a hand run at tt and {VDD} V only, not {setting.process} at {setting.vdd} V")

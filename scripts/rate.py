@@ -6,8 +6,7 @@ import simulate
 
 STOP_S = 1.2e-6  # the settle frame's first two delay-trim trials
 TRIM = 32
-PULSER = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
-                    "xtop tx att 0 top_cap", "vtx_req tx_req 0 0"])
+PULSER = simulate.BENCH_PULSER + "\nvtx_req tx_req 0 0"
 RUSAGE = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
           "analysis_s": r"Transient analysis time\s*=\s*([0-9.eE+-]+)", "load_s": r"Transient load time\s*=\s*([0-9.eE+-]+)",
           "iterations": r"Transient iterations\s*=\s*(\d+)"}

@@ -12,8 +12,7 @@ CASE = [".param vbat=4.2 lind=8u c0=376p"]
 def main():
     setting = simulate.Setting("reset_run")
     logic = simulate.compile_logic(setting, "search", "search", [("RESET_AGAIN_NS", round(RESET_S * 1e9))])
-    stimulus = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
-                          "xtop tx att 0 top_cap", "vtx_req tx_req 0 0", simulate.pins(32, 4)])
+    stimulus = "\n".join([simulate.BENCH_PULSER, "vtx_req tx_req 0 0", simulate.pins(32, 4)])
     stop_s = RESET_S + 60e-9 + simulate.SETTLE_S + FRAMES_AFTER * simulate.FRAME_S
     deck = simulate.ip_deck(setting, "reset_run", stimulus, simulate.traces_control(stop_s, "reset_run.txt", extra=["dump"]),
                             logic, CASE)

@@ -22,6 +22,9 @@ TRACES = ["v(tx)", "v(xip.run)", "v(xip.stop)", "v(xip.fs1)", "v(xip.fs0)", "v(x
           "v(xip.valid_q)", "v(xip.sel15)", "v(xip.sel20)", "v(xip.sel25)", "v(xip.sel30)", "v(att)", "v(xip.vth)"]
 IP_INSTANCE = ("xip att vref chg dump trim5 trim4 trim3 trim2 trim1 trim0 level2 level1 level0 tx_req "
                "busy cal_done range_err drift_hi drift_lo vdda vddd 0 ampcal")
+# The bench pulser, transducer and top capacitor on the IP's att and chg/dump nets
+BENCH_PULSER = "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
+                          "xtop tx att 0 top_cap"])
 TRACE_NAMES = ["tx", "run", "stop", "fs1", "fs0", "strobe", "dec", "valid", "sel15", "sel20", "sel25", "sel30", "att", "vth"]
 
 
@@ -184,8 +187,7 @@ def operating_stimulus(requests, trim, level):
     for start in requests:
         points += [f"{(start - 5e-9) * 1e9:.3f}n 0", f"{(start - 4.8e-9) * 1e9:.3f}n {{vdd}}",
                    f"{(start + 200e-9) * 1e9:.3f}n {{vdd}}", f"{(start + 200.2e-9) * 1e9:.3f}n 0"]
-    return "\n".join(["xbat bat 0 battery", "xcore bat lx tx chg dump vdd 0 pulser_core", "xtx tx 0 transducer",
-                      "xtop tx att 0 top_cap", f"vtx_req tx_req_s 0 pwl({' '.join(points)})",
+    return "\n".join([BENCH_PULSER, f"vtx_req tx_req_s 0 pwl({' '.join(points)})",
                       "xreq tx_req tx_req_s vddd 0 sg13g2_buf_1", pins(trim, level)])
 
 
