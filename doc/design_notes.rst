@@ -910,9 +910,10 @@ every corner's worst case at the weak end of the 30 V level (note The freewheel 
   motional branch decays into it through the charge and tx is released as the transfer begins.
 - la holds 5 pF of wiring and switch overlap beside the two body junctions (5 pF each at zero bias),
   about 12 pF at the battery voltage. The 20 pF of commit 9431e97 is gone. With the junctions on la and
-  la grounded outside the drain, every whole-circuit bench ran through at its corners without it.
+  la grounded outside the drain, every whole-circuit bench ran through at its corners without it in the
+  CI run of commit 8f2e00b.
 
-Four failures came up on the way.
+Five failures came up on the way.
 
 - The first ``make pulser-rest`` run left tx at up to 0.47 V when the charge began (255 twice at 70 C).
   The short opened at clock 4 with ``dump``, and the motional branch charged the floating C0 in the
@@ -932,6 +933,10 @@ Four failures came up on the way.
   benches starts after the settle frame or 600 ns into an operating frame. Fired by a scratch script on
   the block parameters and codes of ``calibrate`` and ``weak30`` in that run, the model's held voltages
   and final codes were the same to 0.1 mV before and after.
+- The model's first drain window was timed from the start of each integration step rather than from
+  the rise of ``dump``, so the return switch closed again too early whenever a frame's drain was
+  integrated in more than one piece. Its unit test of the window against a window that never closes
+  found it, and the plant now keeps the time of the last rise of ``dump``.
 - Parallel hand runs of ``make pulser-rest`` could read the run-time ``.spiceinit`` while another run
   rewrote it. It is now written to a temporary file and renamed (commit 0898367).
 
