@@ -935,8 +935,8 @@ Five failures came up on the way.
   and final codes were the same to 0.1 mV before and after.
 - The model's first drain window was timed from the start of each integration step rather than from
   the rise of ``dump``, so the return switch closed again too early whenever a frame's drain was
-  integrated in more than one piece. Its unit test of the window against a window that never closes
-  found it, and the plant now keeps the time of the last rise of ``dump``.
+  integrated in more than one piece. The plant now keeps the time of the last rise of ``dump``, and a
+  unit test compares the window with one that never closes.
 - Parallel hand runs of ``make pulser-rest`` could read the run-time ``.spiceinit`` while another run
   rewrote it. It is now written to a temporary file and renamed (commit 0898367).
 
