@@ -37,9 +37,10 @@ Every binding row and every row of the project's own is met, and both configurat
 PASS in the CI run of commit 8f2e00b in a fresh clone (`.ci/run` with an empty HOME, 2846 s on eight
 cores). The table gives every figure at tt / slow_cold / fast_hot from that one run. The commits after
 it change only the model's state before its first frame (a frame fired at time zero, which no CI bench
-does), the printing of the model's frame agreement, which `calibrate` and `weak30` now share, and the
-documents. On commit 1d1a1ec, `signoff sim` of `calibrate` and `weak30` at tt and of `logic_bench` gave
-the same figures as the CI run. In every transistor run the comparator and the bank are
+does), the scripts' shared pieces (one bench-pulser definition, one 30 V search and alone pulse for
+`calibrate` and `weak30`), and the documents. The CI run of commit 46f43f3, the final tree, in a fresh
+clone gave every figure of both configurations to the same digits, both SIGNOFF PASS, in 2969 s.
+In every transistor run the comparator and the bank are
 simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
 buffers from their schematics. The model takes its block parameters from simulations of the same
 netlist, which its bench runs at the corner. The datasheet (`doc/datasheet.rst`) has the same table for
