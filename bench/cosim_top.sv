@@ -6,6 +6,7 @@ module cosim_top #(
   parameter int ALONE_CODE = -1,           // variant 1: 0..255 fires this code alone, with no search before it
   parameter int CODE       = 180,          // variant 2: stored for every level
   parameter logic [3:0] DELAY_TRIM = 4'd8, // variants 2 and 3: as if the settle frame had found it
+  parameter logic [4:0] LOWER_NEXT = 5'd0, // variant 2: levels whose first pulse takes the lower window
   parameter int RESET_AGAIN_NS = 0         // a second 50 ns reset at this time, for the reset-during-charge run
 ) (
   input  logic [5:0] trim,
@@ -78,6 +79,7 @@ module cosim_top #(
       ctrl.delay_trim = DELAY_TRIM;
       if (PRESET) begin
         for (int index = 0; index < 5; index++) ctrl.codes[index] = CODE[7:0];
+        ctrl.lower_next = LOWER_NEXT;
         ctrl.delay_en = 1'b0;
         ctrl.mode     = ctrl.IDLE;
         ctrl.cal_done = 1'b1;

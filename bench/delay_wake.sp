@@ -11,14 +11,15 @@ vsense vdda vline 0     $ current of the line alone
 
 * INPUTS THROUGH KIT BUFFERS
 * The operating point is the powered-down line, and delay_en rises at 20 ns. The search runs the
-* trials of the taps bench. On a wake, stop rises 620 ns after delay_en with run one clock ahead,
-* and a second pulse at 2.62 us gives the settled taps.
+* trials of the taps bench. On a wake, run rises the logic's wait after delay_en and stop one clock
+* later, and a second pulse at 2.62 us gives the settled taps.
+.param wait=420n
 ven en_s 0 pwl(0 0 20n 0 20.2n {vdd})
 vstops stop_s stop_w pwl(0 0 300n 0 300.2n {(1-wake)*vdd} 400n {(1-wake)*vdd} 400.2n 0 720n 0 720.2n {(1-wake)*vdd})
-vstopw stop_w 0 pwl(0 0 640n 0 640.2n {wake*vdd} 720n {wake*vdd} 720.2n 0 2620n 0 2620.2n {wake*vdd})
+vstopw stop_w 0 pwl(0 0 {wait+40n} 0 {wait+40.2n} {wake*vdd} {wait+120n} {wake*vdd} {wait+120.2n} 0 2620n 0 2620.2n {wake*vdd})
 vclks clk_s clk_w pwl(0 0 320n 0 320.2n {(1-wake)*vdd} 400n {(1-wake)*vdd} 400.2n 0 740n 0 740.2n {(1-wake)*vdd})
-vclkw clk_w 0 pwl(0 0 660n 0 660.2n {wake*vdd} 720n {wake*vdd} 720.2n 0)
-vrun run_s 0 pwl(0 0 620n 0 620.2n {wake*vdd} 720n {wake*vdd} 720.2n 0 2600n 0 2600.2n {wake*vdd})
+vclkw clk_w 0 pwl(0 0 {wait+60n} 0 {wait+60.2n} {wake*vdd} {wait+120n} {wake*vdd} {wait+120.2n} 0)
+vrun run_s 0 pwl(0 0 {wait+20n} 0 {wait+20.2n} {wake*vdd} {wait+120n} {wake*vdd} {wait+120.2n} 0 2600n 0 2600.2n {wake*vdd})
 vf1 fine1_s 0 {fine1*vdd}
 vf0 fine0_s 0 {fine0*vdd}
 vt3 trim3_s 0 {bit3*vdd}
@@ -40,6 +41,8 @@ xdut stop run fs1 fs0 en trim3 trim2 trim1 trim0 clk late chg vline 0 delay_line
 
 * GATE-DRIVER LOAD
 xload chg_g chg vdda 0 sg13g2_buf_4
+
+.csparam wait={wait}
 
 .control
 set num_threads=1
@@ -103,7 +106,7 @@ while index < 4
     echo "error: the settled bias current was not measured"
     let broken = 1
   end
-  let quiet = (time lt 615n) + (time gt 900n) * (time lt 2590n)
+  let quiet = (time lt ($&wait + 15n)) + (time gt ($&wait + 300n)) * (time lt 2590n)
   let away = abs(i(vsense) - final) gt (0.01 * final)
   let settle_max = max(settle_max, vecmax(time * quiet * away) - 20n)
   let index = index + 1

@@ -28,7 +28,7 @@ REST_A = 1e-6
 # FRAME CLOCKS
 # Counted from clock 0 of a frame, as the logic does: dump and att_rst fall one clock before run, the
 # strobe comes 14 clocks after stop, and dump rises again 18 clocks after stop.
-RUN_CLOCK = {False: 5, True: 31}
+RUN_CLOCK = {False: 5, True: CONSTANTS["DELAY_WAIT_CLOCKS"]}
 STROBE_AFTER_STOP = 14
 DUMP_AFTER_STOP = 18
 

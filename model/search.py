@@ -26,7 +26,7 @@ def package_constants(path=PACKAGE, error=ParameterError):
     except OSError as reason:
         raise error(f"can't read {path}: {reason}") from None
     found = {name: int(value) for name, value in re.findall(r"(?m)^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
-    missing = [name for name in ("FRAME_CLOCKS", "SETTLE_FRAMES", "SEARCH_FRAMES", "WINDOW30_START") if name not in found]
+    missing = [name for name in ("FRAME_CLOCKS", "SETTLE_FRAMES", "SEARCH_FRAMES", "WINDOW30_START", "DELAY_WAIT_CLOCKS") if name not in found]
     if missing:
         raise error(f"{path} lacks {', '.join(missing)}")
     if found["SEARCH_FRAMES"] != LEVELS * CODE_BITS:

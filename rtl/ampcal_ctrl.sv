@@ -38,8 +38,8 @@ module ampcal_ctrl (
   localparam logic [6:0] WINDOW_UP  = 7'd8;
   localparam logic [6:0] WINDOW30   = 7'(WINDOW30_START);
 
-  // The shortest operating frame strobes at clock 45, and ref_en must rise inside its frame.
-  if (REF_LEAD_CLOCKS > 45) $error("REF_LEAD_CLOCKS wraps the operating frame");
+  // The shortest operating frame strobes 14 clocks after run, and ref_en must rise inside its frame.
+  if (REF_LEAD_CLOCKS > DELAY_WAIT_CLOCKS + 14) $error("REF_LEAD_CLOCKS wraps the operating frame");
 
   typedef enum logic [1:0] {CALIBRATE, IDLE, OPERATE} mode_t;
 
@@ -99,7 +99,7 @@ module ampcal_ctrl (
 
   wire [6:0] charge     = (mode == OPERATE) ? charge_clocks(op_level, op_code) : charge_clocks(cal_level, trial);
   wire       fire       = !settling && ((mode == OPERATE) || !skip);
-  wire [6:0] run_at     = (mode == OPERATE) ? 7'd31 : 7'd5;
+  wire [6:0] run_at     = (mode == OPERATE) ? 7'(DELAY_WAIT_CLOCKS) : 7'd5;
   wire [6:0] stop_at    = run_at + charge;
   wire [6:0] strobe_at  = stop_at + 7'd14;
   wire [6:0] sample_at  = stop_at + 7'd17;

@@ -12,6 +12,11 @@ package ampcal_pkg;
   // leaves 32% on top of it.
   localparam int REF_LEAD_CLOCKS = 35;  // ref_en before the strobe
 
+  // The delay line's bias settles within 40 ns of delay_en, and its taps are within 0.003 ns of their
+  // settled delay 100 ns later at slow_cold. The wait is set by the reference instead: a charge of no
+  // clocks needs run at clock 21 for ref_en to have its lead from clock 0.
+  localparam int DELAY_WAIT_CLOCKS = 21;  // delay_en to run
+
   // SETTLE FRAME
   localparam int TRIM_TRIALS     = 4;
   localparam int TRIM_FIRST_STOP = 31;  // the delay line's bias has 620 ns to start

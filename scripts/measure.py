@@ -134,11 +134,7 @@ def drift_expected(held_v, level, lower):
 
 
 def settle_time(time, error, band, start, end):
-    """When |error| enters the band for good, searched from start to end.
-
-    If it is still outside at end, the decay over the last fifth of the window is extrapolated
-    to the band, so a slow settling reads late rather than never.
-    """
+    """When |error| enters the band for good, searched from start to end; None if it is outside at end."""
     window = (time >= start) & (time <= end)
     if window.sum() < 10:
         raise MeasureError(f"too few points between {start:.4g} and {end:.4g} s")
@@ -148,8 +144,34 @@ def settle_time(time, error, band, start, end):
         return start
     if outside[-1] < len(t) - 1:
         return float(t[outside[-1] + 1])
-    tail = t >= end - (end - start) / 5
-    if magnitude[tail][-1] > 0.9 * magnitude[tail][0]:
-        raise MeasureError(f"the error does not decay before {end:.4g} s")
-    slope, intercept = np.polyfit(t[tail], np.log(np.maximum(magnitude[tail], 1e-12)), 1)
-    return float((np.log(band) - intercept) / slope)
+    return None
+
+
+def operating_wake(time, signals, vdd, after_s):
+    """The first operating wake after after_s, from the first of delay_en and ref_en to rise to the first
+    valid after the strobe.
+
+    signals holds delay_en, ref_en, run, stop, strobe, valid, vth and the selected tap. The wake is counted
+    less the charge (run to stop), which belongs to the pulse. The threshold error is vth minus the tap 1 ns
+    before the strobe, ahead of the comparator's kick.
+    """
+    half = vdd / 2
+
+    def rise(name, after):
+        edges = crossings(time, signals[name], half)
+        edges = edges[edges > after]
+        if not len(edges):
+            raise MeasureError(f"{name} does not rise after {after:.4g} s")
+        return float(edges[0])
+
+    delay_on = rise("delay_en", after_s)
+    run = rise("run", delay_on)
+    stop = rise("stop", run)
+    strobe = rise("strobe", stop)
+    valid = rise("valid", strobe)
+    reference_on = rise("ref_en", after_s)
+    if reference_on >= strobe:
+        raise MeasureError(f"ref_en rises at {reference_on:.4g} s, after the strobe at {strobe:.4g} s")
+    return {"wake_s": valid - min(delay_on, reference_on) - (stop - run), "charge_s": stop - run, "lead_s": strobe - reference_on,
+            "decide_s": valid - strobe, "reference_on_s": reference_on, "strobe_s": strobe,
+            "threshold_error_v": value_at(time, signals["vth"] - signals["tap"], strobe - 1e-9)}

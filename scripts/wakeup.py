@@ -1,45 +1,66 @@
 import measure
 import simulate
+from model import search
 
-CODE = 131        # the typical 30 V code: ref_en then rises during the charge
-TRIM = 32
-LEVEL = 4
-REQUESTS = (300e-9, 10.3e-6)
 BAND_V = 0.3e-3
-EXTRA = ["xip.ref_en", "xip.valid", "xip.xref.tap60", "xip.xref.tap41"]
+REQUEST_S = 300e-9
+NEXT_REQUEST_S = 10.3e-6
+TAIL_S = 3e-6
+
+# WAKES
+# Trim 32 at 30 V wakes the nominal taps, the upper window and then the lower, from either rail. The
+# range's ends wake from the rail farther away: tap 3 (trim 0, 10 V lower window) from 1.0 V and tap 91
+# (trim 63, upper window) from 0 V. Codes 131 and 50 are typical at 30 and 10 V.
+CASES = [
+    # name, trim, level, code, lower window first, vth at rest, requests
+    ("nominal_from_0v", 32, 4, 131, False, 0.0, (REQUEST_S, NEXT_REQUEST_S)),
+    ("nominal_from_1v", 32, 4, 131, False, 1.0, (REQUEST_S, NEXT_REQUEST_S)),
+    ("tap3_from_1v", 0, 0, 50, True, 1.0, (REQUEST_S,)),
+    ("tap91_from_0v", 63, 0, 50, False, 0.0, (REQUEST_S,)),
+]
 
 
-def wake(setting, logic, hold):
-    name = f"wake_from_{hold:g}v".replace(".", "p")
-    control = simulate.traces_control(REQUESTS[-1] + 3e-6, f"{name}.txt", extra=EXTRA)
-    deck = simulate.ip_deck(setting, name, simulate.operating_stimulus(REQUESTS, TRIM, LEVEL), control, logic,
-                            [f".ic v(xip.vth)={hold}"])
+def taps_in_order(trim, level, lower_first, count):
+    lower = [lower_first if index % 2 == 0 else not lower_first for index in range(count)]
+    return [search.operating_tap(trim, level, window) for window in lower]
+
+
+def wake(setting, case):
+    name, trim, level, code, lower_first, rest_v, requests = case
+    logic = simulate.compile_logic(setting, f"preset_{name}", "preset",
+                                   [("CODE", code), ("LOWER_NEXT", (1 << level) if lower_first else 0)])
+    taps = taps_in_order(trim, level, lower_first, len(requests))
+    extra = ["xip.delay_en", "xip.ref_en", "xip.valid", *(f"xip.xref.tap{tap}" for tap in taps)]
+    control = simulate.traces_control(requests[-1] + TAIL_S, f"{name}.txt", extra=extra)
+    deck = simulate.ip_deck(setting, name, simulate.operating_stimulus(requests, trim, level), control, logic,
+                            [f".ic v(xip.vth)={rest_v}"])
     simulate.run(setting, name, deck)
-    table = simulate.read_traces(setting.folder / f"{name}.txt", ["ref_en", "valid_raw", "tap_upper", "tap_lower"])
-    time, half = table["time"], setting.vdd / 2
-    wakes, strobes = measure.crossings(time, table["ref_en"], half), measure.crossings(time, table["strobe"], half)
-    valids = measure.crossings(time, table["valid_raw"], half)
-    if len(wakes) != len(REQUESTS) or len(strobes) != len(REQUESTS):
-        raise simulate.SimulationError(f"{name}: {len(wakes)} wakes and {len(strobes)} strobes for {len(REQUESTS)} requests")
+    table = simulate.read_traces(setting.folder / f"{name}.txt", ["delay_en", "ref_en", "valid_raw", *(f"tap{tap}" for tap in taps)])
+
     figures = []
-    # The first pulse of a level uses the upper window (tap trim+28), the second the lower one (tap trim+9).
-    for wake_s, strobe_s, tap in zip(wakes, strobes, ("tap_upper", "tap_lower")):
-        later = valids[valids > strobe_s]
-        if not len(later):
-            raise simulate.SimulationError(f"{name}: no valid decision after the strobe at {strobe_s:.4g} s")
-        decide_s = later[0] - strobe_s
-        settled_s = measure.settle_time(time, table["vth"] - table[tap], BAND_V, wake_s, strobe_s - 1e-9)
-        figures.append((max(strobe_s, settled_s) + decide_s - wake_s) * 1e9)
-        print(f"{name}_{tap}_settle_ns = {(settled_s - wake_s) * 1e9:.1f}")
-        print(f"{name}_{tap}_strobe_ns = {(strobe_s - wake_s) * 1e9:.1f}")
+    for request_s, tap in zip(requests, taps):
+        signals = {key: table[key] for key in ("delay_en", "ref_en", "run", "stop", "strobe", "vth")}
+        signals.update(valid=table["valid_raw"], tap=table[f"tap{tap}"])
+        found = measure.operating_wake(table["time"], signals, setting.vdd, request_s)
+        label = f"{name}_tap{tap}"
+        print(f"{label}_wake_ns = {found['wake_s'] * 1e9:.1f}")
+        print(f"{label}_lead_ns = {found['lead_s'] * 1e9:.1f}")
+        print(f"{label}_threshold_error_mv = {found['threshold_error_v'] * 1e3:.4f}")
+        settled_s = measure.settle_time(table["time"], table["vth"] - table[f"tap{tap}"], BAND_V,
+                                        found["reference_on_s"], found["strobe_s"] - 1e-9)
+        if settled_s is None:
+            print(f"{label}: vth is not within {BAND_V * 1e3:g} mV of tap {tap} at the strobe")
+        else:
+            print(f"{label}_settle_ns = {(settled_s - found['reference_on_s']) * 1e9:.1f}")
+        figures.append(found)
     return figures
 
 
 def main():
     setting = simulate.Setting("wakeup")
-    logic = simulate.compile_logic(setting, "preset", "preset", [("CODE", CODE)])
-    figures = wake(setting, logic, 0.0) + wake(setting, logic, 1.0)
-    print(f"wakeup_ns = {max(figures):.1f}")
+    found = [figure for case in CASES for figure in wake(setting, case)]
+    print(f"wakeup_ns = {max(figure['wake_s'] for figure in found) * 1e9:.1f}")
+    print(f"threshold_error_mv = {max(abs(figure['threshold_error_v']) for figure in found) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -137,16 +137,18 @@ def test_strobe_without_stop_fails():
 def test_package_constants_are_read(tmp_path):
     path = tmp_path / "pkg.sv"
     path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;  // 2 us\n  localparam int SETTLE_FRAMES = 1;\n"
-                    "  localparam int SEARCH_FRAMES = 40;\n  localparam int WINDOW30_START = 12;\nendpackage\n")
+                    "  localparam int SEARCH_FRAMES = 40;\n  localparam int WINDOW30_START = 12;\n"
+                    "  localparam int DELAY_WAIT_CLOCKS = 21;\nendpackage\n")
     assert measure.package_constants(path, measure.MeasureError) == {"FRAME_CLOCKS": 100, "SETTLE_FRAMES": 1,
-                                                                     "SEARCH_FRAMES": 40, "WINDOW30_START": 12}
+                                                                     "SEARCH_FRAMES": 40, "WINDOW30_START": 12,
+                                                                     "DELAY_WAIT_CLOCKS": 21}
     assert measure.package_constants()["FRAME_CLOCKS"] == 100
 
 
 def test_package_without_a_constant_fails(tmp_path):
     path = tmp_path / "pkg.sv"
     path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;\n  localparam int SEARCH_FRAMES = forty;\nendpackage\n")
-    with pytest.raises(measure.MeasureError, match="SETTLE_FRAMES, SEARCH_FRAMES, WINDOW30_START"):
+    with pytest.raises(measure.MeasureError, match="SETTLE_FRAMES, SEARCH_FRAMES, WINDOW30_START, DELAY_WAIT_CLOCKS"):
         measure.package_constants(path, measure.MeasureError)
     with pytest.raises(measure.MeasureError):
         measure.package_constants(tmp_path / "missing.sv", measure.MeasureError)
@@ -177,15 +179,58 @@ def test_settle_time_of_a_known_exponential():
     assert measure.settle_time(time, -error, 0.3e-3, 0, 2e-6) == pytest.approx(expected, rel=1e-3)
 
 
-def test_settle_time_extrapolates_past_the_window():
+def test_settle_time_outside_the_band_at_the_end_is_none():
     time = np.linspace(0, 1e-6, 10001)
     error = 0.8 * np.exp(-time / 200e-9)
-    expected = 200e-9 * np.log(0.8 / 0.3e-3)
-    assert expected > 1e-6
-    assert measure.settle_time(time, error, 0.3e-3, 0, 1e-6) == pytest.approx(expected, rel=1e-2)
+    assert measure.settle_time(time, error, 0.3e-3, 0, 1e-6) is None
+    assert measure.settle_time(time, np.full_like(time, 0.01), 0.3e-3, 0, 1e-6) is None
 
 
-def test_settle_time_fails_without_decay():
-    time = np.linspace(0, 1e-6, 1001)
+def test_settle_time_needs_points():
+    time = np.linspace(0, 1e-6, 5)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, np.full_like(time, 0.01), 0.3e-3, 0, 1e-6)
+        measure.settle_time(time, np.zeros_like(time), 0.3e-3, 0, 1e-6)
+
+
+def wake_signals(edges, error_v=0.1e-3, vdd=VDD):
+    """Step signals rising at the given times, and vth error_v above its tap."""
+    time = np.linspace(0, 3e-6, 30001)
+    signals = {name: np.where(time >= at, vdd, 0.0) for name, at in edges.items()}
+    signals["tap"] = np.full_like(time, 0.8)
+    signals["vth"] = signals["tap"] + error_v
+    return time, signals
+
+
+WAKE_EDGES = {"delay_en": 1.0e-6, "ref_en": 1.2e-6, "run": 1.42e-6, "stop": 1.72e-6, "strobe": 2.0e-6, "valid": 2.011e-6}
+
+
+def test_operating_wake_counts_from_delay_en_less_the_charge():
+    time, signals = wake_signals(WAKE_EDGES)
+    found = measure.operating_wake(time, signals, VDD, 0.5e-6)
+    assert found["wake_s"] == pytest.approx(2.011e-6 - 1.0e-6 - 0.3e-6, abs=0.2e-9)
+    assert found["charge_s"] == pytest.approx(0.3e-6, abs=0.2e-9)
+    assert found["lead_s"] == pytest.approx(0.8e-6, abs=0.2e-9)
+    assert found["decide_s"] == pytest.approx(11e-9, abs=0.2e-9)
+    assert found["threshold_error_v"] == pytest.approx(0.1e-3)
+    time, signals = wake_signals(WAKE_EDGES, error_v=-0.4e-3)
+    assert measure.operating_wake(time, signals, VDD, 0.5e-6)["threshold_error_v"] == pytest.approx(-0.4e-3)
+
+
+def test_operating_wake_shorter_charge_is_not_counted():
+    edges = dict(WAKE_EDGES, stop=1.62e-6)
+    time, signals = wake_signals(edges)
+    assert measure.operating_wake(time, signals, VDD, 0.5e-6)["wake_s"] == pytest.approx(0.811e-6, abs=0.2e-9)
+
+
+def test_operating_wake_counts_from_ref_en_when_it_rises_first():
+    time, signals = wake_signals(dict(WAKE_EDGES, ref_en=0.9e-6))
+    assert measure.operating_wake(time, signals, VDD, 0.5e-6)["wake_s"] == pytest.approx(0.811e-6, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("edges", [dict(WAKE_EDGES, ref_en=2.1e-6), dict(WAKE_EDGES, ref_en=0.2e-6),
+                                   dict(WAKE_EDGES, valid=1.9e-6), dict(WAKE_EDGES, stop=1.3e-6),
+                                   dict(WAKE_EDGES, delay_en=0.2e-6)])
+def test_operating_wake_out_of_order_fails(edges):
+    time, signals = wake_signals(edges)
+    with pytest.raises(measure.MeasureError):
+        measure.operating_wake(time, signals, VDD, 0.5e-6)

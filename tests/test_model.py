@@ -309,7 +309,8 @@ def test_missing_bench_model_fails(tmp_path):
 def test_package_errors_are_the_model_errors(tmp_path):
     path = tmp_path / "pkg.sv"
     path.write_text("package p;\n  localparam int FRAME_CLOCKS = 100;\n  localparam int SETTLE_FRAMES = 1;\n"
-                    "  localparam int SEARCH_FRAMES = 32;\n  localparam int WINDOW30_START = 12;\nendpackage\n")
+                    "  localparam int SEARCH_FRAMES = 32;\n  localparam int WINDOW30_START = 12;\n"
+                    "  localparam int DELAY_WAIT_CLOCKS = 21;\nendpackage\n")
     with pytest.raises(search.ParameterError, match="32 search frames"):
         search.package_constants(path)
     with pytest.raises(search.ParameterError):

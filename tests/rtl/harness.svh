@@ -365,7 +365,7 @@
           $sformatf("%s: busy covers the frame (rises %0d, falls %0d, request at %0d)", name,
                     rise_at[BUSY], fall_at[BUSY], request_edge));
     check(rises[DELAY] == 1 && falls[DELAY] == 1 && rise_at[DELAY] == rise_at[BUSY] + 1
-          && rise_at[DELAY] == rise_at[RUN] - 31 && fall_at[DELAY] == end_edge,
+          && rise_at[DELAY] == rise_at[RUN] - ampcal_pkg::DELAY_WAIT_CLOCKS && fall_at[DELAY] == end_edge,
           $sformatf("%s: delay_en rises %0d clocks before run and falls %0d clocks after the strobe", name,
                     rise_at[RUN] - rise_at[DELAY], fall_at[DELAY] - rise_at[STROBE]));
     check(rise_at[BUSY] - request_edge >= 2 && rise_at[BUSY] - request_edge <= 3,
