@@ -134,7 +134,9 @@ Operating pulses
 ~~~~~~~~~~~~~~~~
 
 Each ``tx_req`` fires one frame with the stored code of ``level``. The delay line's bias turns on at
-clock 0 of the frame, ``chg`` rises at clock 31, and the reference turns on 35 clocks before the strobe.
+clock 0 of the frame, ``chg`` rises at clock 21, and the reference turns on 35 clocks before the strobe,
+at clock 0 for a charge of no clocks and during the charge for longer ones. The wake-up, from clock 0
+to the valid decision less the charge, is therefore 35 clocks and the decision.
 Pulses of a level alternate the threshold between +8 trim steps and -m steps (m = 17, 14, 13, 12 and
 11 for 10 to 30 V). ``drift_hi`` is set when an upper pulse is judged above, ``drift_lo`` when a lower
 pulse is judged below. A request during the calibration is ignored.

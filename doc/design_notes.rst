@@ -975,3 +975,38 @@ fired alone 2.2 mV below the ninth frame, and the model fired on the same nine f
 the transistors. With the old core the same search had ended on code 235 (note The 30 V level at the
 weak end), because every frame after the first held low. The model bench read ``levels_error`` = 0.343,
 0.378 and 0.358 V, and every corner's worst level is now at 4.2 V with the offset at -3 sigma.
+
+Wake-up from power-down at the slowest taps
+-------------------------------------------
+
+``wakeup`` passed with a lead that the reference cannot meet (design review R26). It woke only the taps
+of trim 32, which settle within 275 ns, counted from ``ref_en``, which the logic raises a fixed 35
+clocks before the strobe, and took the later of the strobe and vth's settling, extrapolated when vth
+had not settled. The design review's scratch copy with the lead cut to 15 clocks read 311 ns at
+slow_cold and passed every row.
+
+- Fix (commit 2b51ac9): ``wakeup`` also wakes tap 3 (trim 0, the 10 V lower window, loaded through the
+  bench wrapper's ``LOWER_NEXT``) from a hold at 1.0 V, and tap 91 (trim 63, upper window) from 0 V.
+  Each wake is counted from the first of ``delay_en`` and ``ref_en`` to the valid decision, less the
+  charge from ``run`` to ``stop``. vth is read against its tap 1 ns before the strobe, and the own row
+  ``wake_threshold`` holds it within 0.3 mV. ``measure.settle_time`` no longer extrapolates.
+- Counted that way the old frame comes to 45 clocks and the decision, about 912 ns, because ``run``
+  came 31 clocks after ``delay_en``. ``delay_wake`` with ``run`` at 100 ns read a tap error of
+  0.0027 ns at slow_cold (``signoff sim ... delay_wake --at wait=100n`` on the tree of commit
+  2b51ac9), and the line's current is within 1% of its final value 38 ns after ``delay_en``. The
+  wait is now 21 clocks (``DELAY_WAIT_CLOCKS``). A shorter one would not shorten the wake-up, because
+  a charge of no clocks still needs the strobe 35 clocks after clock 0 for the reference's lead.
+  ``delay_wake`` raises ``run`` 420 ns after ``delay_en`` and read 0.0007, 0.0026 and 0.0067 ns at
+  tt, slow_cold and fast_hot.
+- ``ref_wake_lead``'s text now says what its limit is, the lead over 1.3 (538 ns).
+
+``signoff sim signoff/ampcal.toml wakeup`` on the tree of commit 2b51ac9 read 708, 711 and 707 ns at tt,
+slow_cold and fast_hot. Tap 3 from 1.0 V settled 213.5, 535.5 and 142.5 ns after ``ref_en``, and the
+largest threshold error at a strobe was 0.026 mV (tap 3 at slow_cold). In a scratch copy with
+``REF_LEAD_CLOCKS`` at 15 the same bench at slow_cold read 711 ns for ``wakeup`` and failed
+``wake_threshold`` with 2.63 mV at tap 3, while trim 32's taps stayed within 0.19 mV. The bench now
+takes 5.6 to 6.9 minutes a corner against 3.5 to 4.0 before.
+
+The tool took a settled threshold error (0.001 mV at tt against 0.3 mV) for a figure without its
+unit's prefix and left the row unmeasured. The bench lists ``threshold_error_mv`` under
+``as_printed``.

@@ -77,8 +77,8 @@ failing case they showed, its severity, the fix taken into the plan, and the tes
        reference's slowest settling from a rail (530 ns at tap 3 and slow_cold).
      - ``wakeup`` and ``current`` run the operating frame of the logic. ``tests/rtl/tb_operate.sv``
        checks the lead for short and long codes. The own row ``ref_wake_lead`` holds the slowest
-       settling of ``bench/ref_wake.sp`` (taps 3, 52 and 91 from either rail) to the lead less 30% at
-       every corner.
+       settling of ``bench/ref_wake.sp`` (taps 3, 52 and 91 from either rail) to the lead over 1.3 at
+       every corner, and ``wakeup`` fails its own row ``wake_threshold`` when the lead is short (R26).
    * - R8
      - At the planned 3 us of circuit time a minute, ``startup`` would take 27 minutes and a 100 us
        ``current`` run 33 minutes.
@@ -136,9 +136,10 @@ circuit and the plan for the step. Its findings follow.
      - No existing signal could enable the delay line's bias in time: ``ref_en`` rises inside the charge
        for long codes, and ``run`` leaves 80 ns before ``stop`` at coarse code 4.
      - medium
-     - ``delay_en`` is high through the calibration and from clock 0 of each operating frame, 620 ns
-       before ``run``. While it is low the bias draws no current and the stages rest at fixed levels.
-     - ``delay_wake`` starts the bias cold and reads the taps 620 ns later at every corner. ``current``
+     - ``delay_en`` is high through the calibration and from clock 0 of each operating frame, 21 clocks
+       (``DELAY_WAIT_CLOCKS``) before ``run``. While it is low the bias draws no current and the stages
+       rest at fixed levels.
+     - ``delay_wake`` starts the bias cold and raises ``run`` 420 ns later at every corner. ``current``
        runs an operating frame with the bias. ``tests/rtl/harness.svh`` checks the enable's edges in
        every operating frame.
    * - R14
@@ -201,6 +202,31 @@ circuit and the plan for the step. Its findings follow.
        0, 27 and 70 C, and prints the inductor current 160 ns after ``dump`` and at the next charge. The
        datasheet takes its figures from that run.
 
-Findings R17 to R21 (the energy recycle), R24 (the solver option through the rebuilt core) and R26 to
-R28 (the wake-up and comparator benches) join the table with the parts that they guard, which are not
-built yet. ``signoff/pending`` lists them.
+   * - R26
+     - ``wakeup`` counted from ``ref_en``, which the logic raises a fixed 35 clocks before the strobe, and
+       took the later of the strobe and vth's settling, extrapolated when vth had not settled. It woke
+       only trim 32's taps, so a lead cut to 15 clocks still passed every row although tap 3 needs
+       530 ns from 1.0 V at slow_cold. Counted from ``delay_en`` less the charge, the frame read about
+       912 ns, because the delay line waited 31 clocks for a bias that settles in 40 ns.
+     - medium
+     - ``wakeup`` also wakes tap 3 (trim 0, 10 V lower window) from 1.0 V and tap 91 (trim 63, upper
+       window) from 0 V, counts from the first of ``delay_en`` and ``ref_en`` to the valid decision less
+       the charge, and reads vth against its tap 1 ns before the strobe. ``run`` now rises 21 clocks
+       after ``delay_en`` (``DELAY_WAIT_CLOCKS``), the least that gives ``ref_en`` its lead from clock 0
+       when the charge has no clocks.
+     - ``wakeup`` at every corner, with the own row ``wake_threshold`` (vth within 0.3 mV of its tap at
+       the strobe). A scratch copy with the lead at 15 clocks failed that row at slow_cold (design
+       notes, Wake-up from power-down). ``delay_wake`` raises ``run`` 420 ns after ``delay_en``.
+   * - R28
+     - ``startup``'s 30 V drift pulses at 4.2 and 3.0 V hold about 35 and 25.7 V against windows at
+       31.2 and 28.35 V, so an upper window of 20 steps instead of 8 would give the same flags.
+     - low
+     - None yet. Transistor pulses near the window edges come with the recycle's operating tests,
+       which fire pulses at controlled amplitudes. Until then the window arithmetic is checked by the
+       logic's tests and the taps by ``ref_taps``.
+     - ``tests/rtl/tb_trim.sv`` checks the upper and lower window taps at every level for trims 0, 7,
+       56 and 63, and ``tests/rtl/tb_operate.sv`` the flags on both sides of the 25 V windows. The model's
+       block runs and ``make crossed`` run ``ref_taps``.
+
+Findings R17 to R21 (the energy recycle) and R24 (the solver option through the rebuilt core) join the
+table with the parts that they guard, which are not built yet. ``signoff/pending`` lists them.
