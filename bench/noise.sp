@@ -15,14 +15,21 @@ Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
 
 * INTEGRATION TIME AT 1 MV
+* inn sees the reference's output at tap 52 as two sections fitted to the small-signal impedance at
+* vth of the ref_string schematic (tt, vref 1.0 V behind 100 ohm, 100 kHz to 10 GHz, within 8%),
+* as in the offset bench. The library of the drawn core holds no ref_string, so a deck shared with it
+* can't instantiate the schematic.
 Vbias bias 0 0.8
 Vstep step 0 pwl(0 0 2n 0 3n 37.5m)
 Ctop step inp 2p
 Cbank inp 0 73p
 Rbias bias inp 1g
 Vref ref 0 0.8
-Rstring ref inn 27k
-Chold inn 0 4p
+Xrstring ref tree 0 rppd w=0.5u l=17.6u    $ 9.1 kohm, the string's part
+Xtree tree 0 cap_cmim w=35.9u l=35.9u      $ 1.94 pF, junctions of the tree and the taps
+Xrmux tree inn 0 rppd w=0.5u l=6.5u        $ 3.4 kohm, the mux tree's part
+Xhold inn 0 cap_cmim w=31.6u l=31.6u       $ 1.5 pF, the hold capacitor
+Xnear inn 0 cap_cmim w=12.1u l=12.1u       $ 0.22 pF, last-level junctions and wire at vth
 Vclock clock 0 pulse(0 {vdd} 10n 200p 200p 80n 200n)
 Xstrobe strobe clock vdd 0 sg13g2_buf_1
 Xdut inp inn strobe dec valid vdd 0 comparator

@@ -28,7 +28,8 @@ SENTINEL = -1e30
 # Offset bisection: the span covers more than ten sigma of the worst corner, and 13 halvings
 # leave a bracket of 16 uV. The decision is read three clocks after the strobe, as the logic samples it.
 # Each trial strobes once from rest, as a calibration frame does. The offset bench strobes every 40 ns
-# and reads 0.1 to 0.2 mV higher, because the kick of the strobe before is still decaying on inn.
+# and reads 0.05 to 0.22 mV farther from zero at 0.8 V, because the kick of the strobe before is still
+# decaying on inn.
 OFFSET_SPAN_V = 0.064
 OFFSET_STEPS = 13
 OFFSET_TIMING = (10e-9, 60e-9, 5e-9)  # strobe, read after the strobe, run on after the read
@@ -40,6 +41,20 @@ OFFSET_TIMING = (10e-9, 60e-9, 5e-9)  # strobe, read after the strobe, run on af
 SAMPLE_SPAN_V = 0.008
 SAMPLE_STEPS = 9
 SAMPLE_TIMING = (3e-9, 25e-9, 2e-9)
+
+# The reference's output on inn, the same sections as the offset bench's: the ref_string schematic's
+# impedance at vth at tap 52 and tt, fitted from 100 kHz to 10 GHz. At the taps that the trim selects
+# (34 to 73 over the corners) the schematic's offset differs from these sections' by up to 0.28 mV,
+# while scaling the string's part to the tap moved it by less than 0.02 mV, so one network serves all.
+# Kit devices draw their mismatch in deck order, so the sections follow the comparator and its loads,
+# and a seed gives the comparator the same draw whatever drives inn.
+REFERENCE_OUTPUT = (
+    "Xrstring cm tree 0 rppd w=0.5u l=17.6u",  # 9.1 kohm, the string's part
+    "Xtree tree 0 cap_cmim w=35.9u l=35.9u",  # 1.94 pF, junctions of the tree and the taps
+    "Xrmux tree inn 0 rppd w=0.5u l=6.5u",  # 3.4 kohm, the mux tree's part
+    "Xhold inn 0 cap_cmim w=31.6u l=31.6u",  # 1.5 pF, the hold capacitor
+    "Xnear inn 0 cap_cmim w=12.1u l=12.1u",  # 0.22 pF, last-level junctions and wire at vth
+)
 
 # One mismatch draw of the extracted comparator at fast_hot stopped on "Timestep too small" at a
 # 0.2 ns largest step. Trials take 0.1 ns, and a run that still stops is repeated at 0.05 ns.
@@ -296,17 +311,18 @@ def tap_voltages(setting, trim=False, check_line=True):
 # COMPARATOR OFFSET
 
 def offset_body(vcm, timing=OFFSET_TIMING):
-    """The offset bench's input networks with a static input: inp set through its 1 Gohm bias, inn on 27 kohm and 4 pF."""
+    """The offset bench's input networks with a static input: inp set through its 1 Gohm bias, inn on the reference's output."""
     period = 200e-9
     return "\n".join([
         "Vsupply vsupply 0 {vdd}", "Rsupply vsupply vdd 1",
         f"Vcm cm 0 {vcm}", "Vramp ramp 0 0", "Ctop ramp inp 2p", "Cbank inp 0 73p",
-        f"Vinput input 0 {vcm}", "Rbias input inp 1g", "Rstring cm inn 27k", "Chold inn 0 4p",
+        f"Vinput input 0 {vcm}", "Rbias input inp 1g",
         f"Vclock clock 0 pulse(0 {{vdd}} {(timing[0] - 0.1e-9) * 1e9:g}n 200p 200p {timing[1] * 1e9 + 20:g}n {period * 1e9:g}n)",
         "Xstrobe strobe clock vdd 0 sg13g2_buf_1",
         "Xdut inp inn strobe dec valid vdd 0 comparator",
         "Xdecload decbuf dec vdd 0 sg13g2_buf_1",
-        "Xvalidload validbuf valid vdd 0 sg13g2_buf_1"])
+        "Xvalidload validbuf valid vdd 0 sg13g2_buf_1",
+        *REFERENCE_OUTPUT])
 
 
 def offset_control(vcm, max_step_ns=OFFSET_MAX_STEPS_NS[0], centre=None, span=OFFSET_SPAN_V, steps=OFFSET_STEPS,

@@ -279,6 +279,23 @@ def test_sample_bisects_about_the_centre_without_end_trials():
     assert "tran 0.1n 75n 0 0.1n" in full and "at=9.5n" in full
 
 
+@pytest.mark.parametrize("deck", ["offset.sp", "decide.sp", "noise.sp"])
+def test_offset_runs_drive_inn_as_the_comparator_benches_do(deck):
+    names = [line.split()[0] for line in blocks.REFERENCE_OUTPUT]
+    lines = (ROOT / "bench" / deck).read_text().splitlines()
+    found = [line.split("$")[0].strip().replace(" ref ", " cm ") for line in lines if line.split()[:1] and line.split()[0] in names]
+    assert found == list(blocks.REFERENCE_OUTPUT)
+    on_inn = [line.split()[0] for line in blocks.offset_body(0.8).splitlines() if "inn" in line.split()[1:3]]
+    assert on_inn == ["Xdut", "Xrmux", "Xhold", "Xnear"]
+
+
+def test_offset_network_follows_the_comparator_so_seeds_draw_alike():
+    names = [line.split()[0] for line in blocks.offset_body(0.8).splitlines()]
+    assert names[-len(blocks.REFERENCE_OUTPUT):] == [line.split()[0] for line in blocks.REFERENCE_OUTPUT]
+    lines = [line.split()[0] for line in (ROOT / "bench" / "offset.sp").read_text().splitlines() if line.startswith("X")]
+    assert lines.index("Xrstring") > lines.index("Xvalidload") > lines.index("Xdut")
+
+
 def test_sample_outside_its_span_is_run_over_the_full_span(monkeypatch):
     decks = []
 
