@@ -176,7 +176,7 @@ Performance
 -----------
 
 Each row is the specification's limit or the project's own, with the figure at each corner from the CI
-run of commit 8f2e00b (``make test`` in a fresh clone, both configurations SIGNOFF PASS). Figures
+run of commit 0b0ca37 (``make test`` in a fresh clone, both configurations SIGNOFF PASS). Figures
 marked *extracted* come from whole-circuit or block benches with the comparator and the bank simulated
 from their capacitance-only extraction and the reference string, the delay line and the kit's buffers
 from their schematics. Figures marked *model* come from the Python model, whose block parameters the
@@ -224,15 +224,15 @@ same bench simulated on that netlist at the corner.
      - model, extracted
    * - Five levels over battery, L, C0, top capacitor and +-3 sigma offset (``levels_error``)
      - 1.0 V
-     - 0.343 V
+     - 0.342 V
      - 0.378 V
-     - 0.358 V
+     - 0.361 V
      - model
    * - The same, stretch row (``levels_error_stretch``)
      - 0.6 V
-     - 0.343 V
+     - 0.342 V
      - 0.378 V
-     - 0.358 V
+     - 0.361 V
      - model
    * - Model's final 30 V code minus the transistors' (``model_agreement``)
      - +-1 fine step
@@ -252,11 +252,18 @@ same bench simulated on that netlist at the corner.
      - 
      - 
      - extracted
-   * - Power-down to first valid comparison (``wakeup``)
+   * - Power-down to first valid comparison, from ``delay_en`` less the charge, at taps 3 and 91 from the
+       farther rail and at trim 32 (``wakeup``)
      - 1000 ns
      - 708 ns
      - 711 ns
      - 707 ns
+     - extracted
+   * - vth against its tap at the first strobe after a power-down (``wake_threshold``)
+     - 0.3 mV
+     - 0.0010 mV
+     - 0.0257 mV
+     - 0.0034 mV
      - extracted
    * - Model's held voltage minus the transistors' over the nine 30 V frames (``model_frames``)
      - 20 mV
@@ -284,7 +291,7 @@ same bench simulated on that netlist at the corner.
      - extracted
    * - Average analog and reference current at 10 kHz (``average_current``)
      - 1 uA
-     - 0.379 uA
+     - 0.358 uA
      - 
      - 
      - extracted
@@ -294,11 +301,17 @@ same bench simulated on that netlist at the corner.
      - -9.30%
      - +9.80%
      - extracted
-   * - Strobe to valid at 1 mV (``decision_time``)
+   * - Strobe to valid at 1 mV about the trip point (``decision_time``)
      - 30 ns
      - 9.4 ns
-     - 12.1 ns
+     - 11.8 ns
      - 8.9 ns
+     - extracted
+   * - Wrong or invalid decisions at 1 mV about the trip point (``decide_wrong``)
+     - 0
+     - 0
+     - 0
+     - 0
      - extracted
    * - Largest step between charge times, 0 and 70 C (``fine_step``)
      - 7 ns
@@ -306,7 +319,7 @@ same bench simulated on that netlist at the corner.
      - 5.26 / 5.09 ns
      - 5.14 / 5.23 ns
      - schematic
-   * - Tap error 620 ns after the delay line wakes (``delay_wake``)
+   * - Tap error with ``run`` 420 ns after the delay line wakes (``delay_wake``)
      - 0.5 ns
      - 0.0007 ns
      - 0.0026 ns
@@ -326,13 +339,13 @@ same bench simulated on that netlist at the corner.
      - RTL
    * - Setup and hold slack, slow corner (``flow_setup_slow``, ``flow_hold_slow``)
      - 0 ns
-     - 4.94 / 0.32 ns
+     - 4.95 / 0.33 ns
      - 
      - 
      - routed
    * - Setup and hold slack, fast corner (``flow_setup_fast``, ``flow_hold_fast``)
      - 0 ns
-     - 5.56 / 0.093 ns
+     - 5.57 / 0.097 ns
      - 
      - 
      - routed
@@ -353,7 +366,7 @@ Main curves
 
 Runs named with the curves:
 
-- A: ``calibrate`` at the three corners in the CI run of commit 8f2e00b.
+- A: ``calibrate`` at the three corners in the CI run of commit 0b0ca37.
 - B: ``model`` at the three corners in the same run.
 - C: ``startup`` at tt in the same run.
 - D: ``current`` at tt in the same run.
@@ -377,7 +390,7 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``o
    conditions a corner). The worst level was 0.382 V off at tt (30 V), 0.415 V at slow_cold (15 V) and
    0.368 V at fast_hot (20 V), with no range error. Solid lines are the highest error, dashed the lowest.
    This sweep predates the rebuilt bench pulser core and the model that follows it, and it has not been
-   rerun since. The model bench of run B, on the coarser grid of CI, gives 0.343, 0.378 and 0.358 V.
+   rerun since. The model bench of run B, on the coarser grid of CI, gives 0.342, 0.378 and 0.361 V.
 
 .. figure:: offset_histogram.png
 
@@ -392,7 +405,8 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``held``, ``levels``, ``o
 .. figure:: frame_current.png
 
    Analog supply and reference current in one 30 V operating frame at tt (run D). The reference is on
-   for the 35 clocks before the strobe and the delay line's bias for the whole frame.
+   for the 35 clocks before the strobe and the delay line's bias from clock 0, 21 clocks before the
+   charge.
 
 .. figure:: startup_tt.png
 

@@ -1010,3 +1010,75 @@ takes 5.6 to 6.9 minutes a corner against 3.5 to 4.0 before.
 The tool took a settled threshold error (0.001 mV at tt against 0.3 mV) for a figure without its
 unit's prefix and left the row unmeasured. The bench lists ``threshold_error_mv`` under
 ``as_printed``.
+
+Comparator benches on the reference's output
+--------------------------------------------
+
+``offset``, ``decide``, ``noise`` and the model's offset runs drove inn through 27 kohm and 4 pF, the
+plan's first estimate of the reference (design review R27). The string schematic's output resistance,
+the real part of the impedance at vth at 1 kHz with vref behind 100 ohm, is:
+
+=====  ==========  ==========  ==========
+tap    tt          slow_cold   fast_hot
+=====  ==========  ==========  ==========
+3      15.4 kohm   31.9 kohm   13.2 kohm
+52     12.6 kohm   14.6 kohm   10.2 kohm
+91     4.1 kohm    4.6 kohm    3.6 kohm
+=====  ==========  ==========  ==========
+
+vth reads 2.9 pF at 100 kHz but 1.6 pF at 10 GHz, because the tree and tap junctions sit behind the
+mux. The benches and ``model/blocks.py`` now drive inn through two sections of kit devices fitted to
+the schematic's impedance at tap 52 and tt from 100 kHz to 10 GHz, within 8%: 9.1 kohm of rppd into
+1.94 pF, then 3.4 kohm into the 1.5 pF hold capacitor and 0.22 pF at vth (commit 0b0ca37). Three
+failures came before it.
+
+- One rppd of 12.6 kohm on the hold capacitor missed the schematic's trip point by +0.12, +0.33 and
+  -0.27 mV at tt, slow_cold and fast_hot (one strobe from rest), because it leaves out the
+  capacitance behind the mux. The two sections miss it by -0.05, -0.12 and -0.13 mV.
+- The string schematic itself made each offset bisection 12.5 times slower (106 s against 8.5 s at
+  tt), and ``noise`` also runs in the drawn core's configuration, whose library holds no string.
+- With the sections placed before the comparator in the deck, the model's offset sigma read 1.69 mV
+  and ``levels_error`` 0.357 V at tt. The kit draws mismatch in deck order, so the new devices changed
+  the comparator's draws. They now follow the comparator and its loads, so a seed draws the comparator
+  as before, and a unit test keeps that order.
+
+``decide`` now finds the trip point on the same network (13 trials from rest, read 1 ns before the
+strobe, a 16 uV bracket) and applies -1, +1 and -1 mV about it. A frame counts as wrong until its
+decision is right and valid and its overdrive is within 0.1 mV of its aim, and the own row
+``decide_wrong`` holds the count at none. Its first version printed no wrong decisions from a run that
+had lost its trip point: a vector made after an analysis is gone after the next one, and ngspice takes a
+condition that it cannot evaluate as false. The state is now made before the first analysis, and every
+frame starts as wrong. Scratch copies with the trip outside the span, the inputs swapped, valid not
+measured and 0.8 mV of overdrive each gave three wrong decisions.
+
+The systematic offset without mismatch, from ``signoff sim ... offset --samples 0`` (a strobe every
+40 ns) and from the model's bisection (one strobe from rest), at tt / slow_cold / fast_hot:
+
+====================  =========================  =========================
+inn driven by         ``offset``, mV             one strobe from rest, mV
+====================  =========================  =========================
+27 kohm and 4 pF      +0.340 / +0.761 / -0.158   +0.269 / +0.718 / -0.138
+the two sections      -0.098 / +0.795 / -0.993   -0.043 / +0.608 / -0.773
+string schematic      -0.122 / +0.763 / -0.858   +0.009 / +0.728 / -0.644
+====================  =========================  =========================
+
+The kickback compensation stays at 9.3 fF. The extreme corners still sit about zero within 0.1 mV, and
+1 fF more on inn moves every corner by +0.39 to +0.47 mV, so no other value narrows the 1.4 mV spread
+across corners. The production trim takes up the offset at 27 C in any case.
+
+``signoff sim`` on the tree of commit 0b0ca37, and the same benches before on 19452d7 (the model bench on
+d930a28), in brackets. The CI run of 0b0ca37 gave the same ``decide_ns``, offset sigma, noise and
+``levels_error``:
+
+- ``decide_ns`` 9.39 / 11.81 / 8.91 ns (9.43 / 12.12 / 8.92), with no wrong decision at any corner.
+  ``decide`` takes about 49 s a corner (18 s).
+- ``offset`` sigma at tt 1.3534 mV over 30 samples (1.3533 mV), the mean -0.074 mV (+0.292 mV).
+- ``noise`` at tt 128.99 uV in both configurations (128.99 uV). Its .noise comparator keeps an ideal
+  source on inn, so the reference's own noise is not in the row (kT/C on 1.7 to 2.9 pF is 38 to 49 uV by
+  calculation, not simulated). The transient that sets the integration time still steps 1 mV about
+  zero, and the time moved only from 8.096 to 8.123 ns with the new source.
+- The model bench at tt: ``levels_error`` 0.3422 V (0.3429 V), the offset at the trim -0.039 mV
+  (+0.273 mV), and the sigma of 60 samples 1.335 mV (1.332 mV).
+
+``make offset-corners`` still runs the offset bench at tap 91 through the tap 52 sections, and has not
+been rerun (``signoff/pending``).

@@ -217,6 +217,20 @@ circuit and the plan for the step. Its findings follow.
      - ``wakeup`` at every corner, with the own row ``wake_threshold`` (vth within 0.3 mV of its tap at
        the strobe). A scratch copy with the lead at 15 clocks failed that row at slow_cold (design
        notes, Wake-up from power-down). ``delay_wake`` raises ``run`` 420 ns after ``delay_en``.
+   * - R27
+     - ``offset``, ``decide``, ``noise`` and the model's offset runs drove inn through 27 kohm and 4 pF,
+       the plan's first estimate, while the built reference holds vth on its 1.5 pF hold capacitor
+       behind 12.6 kohm at tap 52 (tt), so each kick on the real node is larger than the compensation
+       was centred on. ``decide`` applied its 1 mV about zero rather than about the trip point, and no
+       row judged its decisions.
+     - medium-low
+     - Every comparator bench and the model's offset runs drive inn through two sections of kit rppd and
+       cmim fitted to the string schematic's impedance at vth at tap 52. ``decide`` finds the trip point
+       first and overdrives 1 mV either way about it. The kickback compensation stays at 9.3 fF, because
+       the extreme corners still sit about zero.
+     - ``decide`` at every corner with the own row ``decide_wrong`` (no wrong or invalid decision),
+       ``offset`` and the model bench's offset samples on the same network, and a unit test that the
+       decks and the model share it (design notes, Comparator benches on the reference's output).
    * - R28
      - ``startup``'s 30 V drift pulses at 4.2 and 3.0 V hold about 35 and 25.7 V against windows at
        31.2 and 28.35 V, so an upper window of 20 steps instead of 8 would give the same flags.

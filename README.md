@@ -34,12 +34,9 @@ without changing the stored codes.
 ## Results
 
 Every binding row and every row of the project's own is met, and both configurations ended SIGNOFF
-PASS in the CI run of commit 8f2e00b in a fresh clone (`.ci/run` with an empty HOME, 2846 s on eight
+PASS in the CI run of commit 0b0ca37 in a fresh clone (`.ci/run` with an empty HOME, 2844 s on eight
 cores). The table gives every figure at tt / slow_cold / fast_hot from that one run. The commits after
-it change only the model's state before its first frame (a frame fired at time zero, which no CI bench
-does), the scripts' shared pieces (one bench-pulser definition, one 30 V search and alone pulse for
-`calibrate` and `weak30`), and the documents. The CI run of commit 46f43f3, the final tree, in a fresh
-clone gave every figure of both configurations to the same digits, both SIGNOFF PASS, in 2969 s.
+it change only the documents, their plots and the CI time in `signoff/pending`.
 In every transistor run the comparator and the bank are
 simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
 buffers from their schematics. The model takes its block parameters from simulations of the same
@@ -52,26 +49,28 @@ an integrator, with the main curves.
 | the final 30 V code fired alone minus the ninth frame (`alone_minus_ninth`, own row) | +-50 mV | -1.6 / -1.9 / -2.6 mV | extracted |
 | the same at 3.0 V with L and C0 at +20% (`weak30_alone_minus_ninth`, own row) | +-50 mV | -2.2 mV | extracted |
 | `range_err` after that weak-end search (`weak30_range`, own row) | 0 | 0 | extracted |
-| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`) | 1.0 V | 0.343 / 0.378 / 0.358 V | model |
+| five levels over battery, L, C0, top capacitor and +-3 sigma offset (`levels_error`) | 1.0 V | 0.342 / 0.378 / 0.361 V | model |
 | the same, stretch row (`levels_error_stretch`) | 0.6 V | met, as above | model |
 | model's final 30 V code minus the transistors' (`model_agreement`) | +-1 fine step | 0 / 0 / 0 | model, extracted |
 | model's held voltage minus the transistors' over the nine 30 V frames (`model_frames`, own row) | 20 mV | 4.2 / 5.2 / 3.7 mV | model, extracted |
 | the same at the weak end (`weak30_model_frames`, own row) | 20 mV | 6.7 mV | model, extracted |
 | all five levels after the power-up search (`startup_levels`) | 1.0 V | 0.094 V | extracted |
 | drift flags against the held amplitude (`drift_flag`) | 0 pulses | 0 of 4 | extracted |
-| wake-up to first valid comparison (`wakeup`) | 1000 ns | 708 / 711 / 707 ns | extracted |
+| wake-up to first valid comparison, from `delay_en` less the charge, taps 3 and 91 from the farther rail and trim 32 (`wakeup`) | 1000 ns | 708 / 711 / 707 ns | extracted |
+| vth against its tap at the first strobe after a power-down (`wake_threshold`, own row) | 0.3 mV | 0.0010 / 0.0257 / 0.0034 mV | extracted |
 | slowest wake of the reference from a rail (`ref_wake_lead`, own row) | 538 ns | 344.8 / 529.7 / 294.8 ns | schematic |
 | comparator offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.35 mV | extracted |
 | comparator noise, estimate from .noise (`noise`, `comparator_noise`) | 300 uV | 129 / 117 / 143 uV | extracted |
-| average analog current at 10 kHz (`average_current`) | 1 uA | 0.379 uA | extracted |
+| average analog current at 10 kHz (`average_current`) | 1 uA | 0.358 uA | extracted |
 | trim the bank needs at 30 V (`bank_ratio_trim`) | -16 to +15.5% | -0.65 / -9.30 / +9.80% | extracted |
-| strobe to valid at 1 mV (`decision_time`, own row) | 30 ns | 9.4 / 12.1 / 8.9 ns | extracted |
+| strobe to valid at 1 mV about the trip point (`decision_time`, own row) | 30 ns | 9.4 / 11.8 / 8.9 ns | extracted |
+| wrong or invalid decisions at 1 mV about the trip point (`decide_wrong`, own row) | 0 | 0 / 0 / 0 | extracted |
 | largest step between charge times, 0 and 70 C (`fine_step`, own row) | 7 ns | 5.34 and 5.39 / 5.26 and 5.09 / 5.14 and 5.23 ns | schematic |
-| tap error 620 ns after the delay line wakes (`delay_wake`, own row) | 0.5 ns | 0.0007 / 0.0026 / 0.0067 ns | schematic |
+| tap error with `run` 420 ns after the delay line wakes (`delay_wake`, own row) | 0.5 ns | 0.0007 / 0.0026 / 0.0067 ns | schematic |
 | logic testbench against the model, 25 cases (`logic_bench`) | 0 checks | 0 | RTL |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | RTL |
-| setup / hold slack at the slow Liberty corner (`flow_setup_slow`, `flow_hold_slow`) | 0 ns | 4.94 / 0.32 ns | routed |
-| setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.56 / 0.093 ns | routed |
+| setup / hold slack at the slow Liberty corner (`flow_setup_slow`, `flow_hold_slow`) | 0 ns | 4.95 / 0.33 ns | routed |
+| setup / hold slack at the fast Liberty corner (`flow_setup_fast`, `flow_hold_fast`) | 0 ns | 5.57 / 0.097 ns | routed |
 | routing violations (`flow_route`) | 0 | 0 | routed |
 
 The bench pulser core now rests between frames (design notes, The pulser at rest between frames). Its
@@ -86,14 +85,14 @@ on code 224, 0.118 V low, where it ended on 235 with the old core, and the model
 The trim found at 27 C was 31 for tt, 14 for the slow process and 53 for the fast one (pins 0 to 63,
 32 nominal), and the delay line's trim 7, 12 and 5. The model found the same trims, with no range error
 in any of the 162 conditions of a corner. It took its offset sigma from 60 samples at the tap that the
-corner's trim selects: 1.33, 1.24 and 1.50 mV. The drawn core's configuration passed whole (DRC with
+corner's trim selects: 1.34, 1.25 and 1.50 mV. The drawn core's configuration passed whole (DRC with
 zero errors, LVS, both rows, and the planted layout fault caught), with areas of 660 um2 for the
 comparator and 0.103 mm2 for the bank.
 
 The four planted faults are two circuit slips, one layout slip and one logic slip, and the CI run of
-8f2e00b caught every one. The string fault gives the string's switch the enable of the wrong phase, so
-the string draws current in power-down (`average_current` read 17.51 uA). The model's fault marks seven
-units of the 30 V group as base units (`levels_error` read 1.52 to 1.72 V over the three corners). The
+0b0ca37 caught every one. The string fault gives the string's switch the enable of the wrong phase, so
+the string draws current in power-down (`average_current` read 17.49 uA). The model's fault marks seven
+units of the 30 V group as base units (`levels_error` read 1.52 to 1.71 V over the three corners). The
 layout fault of the core configuration moves one unit of the bank to the wrong group (LVS). The logic
 fault keeps a trial bit on an invalid decision, and the logic testbench found 35 failures with it.
 
@@ -101,8 +100,9 @@ No row of the specification stands unmet, so none is carried as out of reach aft
 attempts. `signoff/pending` holds four items of the project's own: `ci_time` (CI runs longer than its
 30-minute aim, below), `rate_goal` (the whole circuit runs 1.95 times faster with chgtol at 0.1 pC,
 short of the goal of twice, after three recorded attempts, and the option is not taken), `recycle` (the
-energy-recycling calibration that the specification announces is not built yet) and `bench_repairs`
-(design review R26 to R28 on the wake-up and comparator benches, not built yet).
+energy-recycling calibration that the specification announces is not built yet) and
+`offset_corners_source` (`make offset-corners` still drives its tap 91 run through the reference's
+output at tap 52, and has not been rerun since the comparator benches took that output).
 
 `make pulser-rest` fires the weak end's code pairs on the bench core alone at 0, 27 and 70 C. On commit
 7d28ae4 every second frame held within 8.9 mV of the same code fired from rest (255 twice at 70 C), the
@@ -125,7 +125,7 @@ search at tt with the kit's mismatch on six seeds, at the trim found without mis
 
 ![Power-up search and operating pulses at tt](doc/startup_tt.png)
 
-The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the CI run of 8f2e00b: the
+The plot is drawn by `scripts/plot_startup.py` from the traces of `startup` in the CI run of 0b0ca37: the
 held transducer voltage at every strobe of the 40 search frames and the four operating pulses (10 V
 twice at 3.6 V, 30 V at 4.2 V and at 3.0 V), and the eighth 30 V frame with att scaled to the
 transducer. The layouts are drawn by `scripts/plot_layout.py` from the GDS that `make layout` builds.
@@ -140,7 +140,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP kit under `$PDK_ROOT`, and `si
 
 `make` runs the whole circuit's power-up calibration at tt with every block from its schematic, so its
 level errors are not CI's, whose `startup` runs the same search on the extracted comparator and bank
-(29.0 minutes in the CI run of 8f2e00b). It prints every search frame as it ends, with the minutes
+(30.8 minutes in the CI run of 0b0ca37). It prints every search frame as it ends, with the minutes
 taken, and writes the calibration's figures to `build/run/startup.txt`. `make layout` builds the drawn
 comparator and bank from their Magic scripts into `build/layout`, and `python3 scripts/plot_layout.py
 GDS PNG` draws a layout. `make flow` takes the logic through the kit's OpenROAD flow (`flow/run_flow.py`, about 5
@@ -180,7 +180,8 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
   step, so drift is flagged in both directions with the codes untouched.
 - The reference wakes 35 clocks before each operating strobe, during the charge for long codes, and
   draws its 17 uA only for about 0.8 us of each 100 us period. The lead is 32% longer than its slowest
-  settling from a rail.
+  settling from a rail. The delay line's bias starts 21 clocks before the charge, so the wake-up from
+  power-down, less the charge, is the reference's lead and the decision.
 
 ## Conditions of use
 
@@ -214,12 +215,12 @@ again about 200 ns after `dump` rises, so the idle tank is overdamped, and holds
 instead of the 20 pF that commit 9431e97 had given it. The option has not been tried through that
 core yet. This stands in `signoff/pending` as `rate_goal`.
 
-The CI run of 8f2e00b took 2846 s on eight cores, and both configurations ended SIGNOFF PASS. The
-sign-off report gives 1952 s for the rows of the whole circuit's configuration and 882 s for its three
-planted faults, which run after them. The command benches' own minutes add up to 116.8: `startup`
-(trim search, settle frame, 40 search frames, four operating pulses 5 us apart) 29.0, `weak30` 14.9,
-`calibrate` 13.2 to 14.0 a corner, the model bench 6.9 to 7.5 a corner, `wakeup` 3.2 to 3.5 a corner
-and `current` 1.0. CI stays over its aim of 30 minutes, which stands in `signoff/pending` as
+The CI run of 0b0ca37 took 2844 s on eight cores, and both configurations ended SIGNOFF PASS. The
+sign-off report gives 2040 s for the rows of the whole circuit's configuration and 791 s for its three
+planted faults, which run after them. The command benches' own minutes add up to 132.4: `startup`
+(trim search, settle frame, 40 search frames, four operating pulses 5 us apart) 30.8, `weak30` 13.2,
+`calibrate` 15.0 to 15.8 a corner, the model bench 7.7 to 8.2 a corner, `wakeup` 5.7 to 6.1 a corner
+(four wakes, two of them at the string's slowest taps) and `current` 1.0. CI stays over its aim of 30 minutes, which stands in `signoff/pending` as
 `ci_time`.
 
 ## Notes on the benches
@@ -235,11 +236,16 @@ and `current` 1.0. CI stays over its aim of 30 minutes, which stands in `signoff
   their logs.
 - One bench top (`bench/cosim_top.sv`) lists the logic's ports once and holds every bench variant,
   chosen by its `VARIANT` parameter. `wakeup` and `current` load the stored codes at reset release and
-  then run the logic's own operating frames. `calibrate` and `startup` run the power-up search itself,
+  then run the logic's own operating frames. `wakeup` also loads which window each level takes first,
+  so that its first pulse after the long power-down can wake the lowest tap. `calibrate` and `startup` run the power-up search itself,
   with its settle frame. Their production trim run skips the settle frame, because the tester holds the
   transducer. `calibrate` adds one frame of the final 30 V code after the search, or fires it alone.
 - The whole-circuit runs put a 100 Gohm shunt on every node so that the operating point converges at
   slow_cold. It adds about 11 nA to the idle current that `current` reads.
+- The comparator benches (`offset`, `decide`, `noise`) and the model's offset runs drive the threshold
+  input through two sections of kit rppd and cmim fitted to the reference string's output impedance at
+  tap 52 (12.6 kohm at tt, 1.5 pF hold capacitor and the junctions behind the mux). `decide` finds the
+  trip point first and overdrives 1 mV either way about it.
 - In every configuration the comparator and the bank are simulated from their capacitance-only
   extraction. The reference string and the delay line are simulated from their schematics, with
   estimated wire loads. Each bench prints which.
