@@ -1066,9 +1066,9 @@ The kickback compensation stays at 9.3 fF. The extreme corners still sit about z
 1 fF more on inn moves every corner by +0.39 to +0.47 mV, so no other value narrows the 1.4 mV spread
 across corners. The production trim takes up the offset at 27 C in any case.
 
-``signoff sim`` on the tree of commit 0b0ca37, and the same benches before on 19452d7 (the model bench on
-d930a28), in brackets. The CI run of 0b0ca37 gave the same ``decide_ns``, offset sigma, noise and
-``levels_error``:
+Figures from ``signoff sim`` on the tree of commit 0b0ca37, with the same benches before the change in
+brackets (on 19452d7, the model bench on d930a28). The CI run of 0b0ca37 gave the same ``decide_ns``,
+offset sigma, noise and ``levels_error``:
 
 - ``decide_ns`` 9.39 / 11.81 / 8.91 ns (9.43 / 12.12 / 8.92), with no wrong decision at any corner.
   ``decide`` takes about 49 s a corner (18 s).
