@@ -36,7 +36,8 @@ without changing the stored codes.
 Every binding row and every row of the project's own is met, and both configurations ended SIGNOFF
 PASS in the CI run of commit 0b0ca37 in a fresh clone (`.ci/run` with an empty HOME, 2844 s on eight
 cores). The table gives every figure at tt / slow_cold / fast_hot from that one run. The commits after
-it change only the documents, their plots and the CI time in `signoff/pending`.
+it change only the documents, their plots and the text of `signoff/pending` (its CI time and the
+row `drawn_blocks` for the blocks not yet drawn).
 In every transistor run the comparator and the bank are
 simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
 buffers from their schematics. The model takes its block parameters from simulations of the same
@@ -97,12 +98,13 @@ layout fault of the core configuration moves one unit of the bank to the wrong g
 fault keeps a trial bit on an invalid decision, and the logic testbench found 35 failures with it.
 
 No row of the specification stands unmet, so none is carried as out of reach after three recorded
-attempts. `signoff/pending` holds four items of the project's own: `ci_time` (CI runs longer than its
+attempts. `signoff/pending` holds five items of the project's own: `ci_time` (CI runs longer than its
 30-minute aim, below), `rate_goal` (the whole circuit runs 1.95 times faster with chgtol at 0.1 pC,
 short of the goal of twice, after three recorded attempts, and the option is not taken), `recycle` (the
 energy-recycling calibration that the specification announces is not built yet) and
 `offset_corners_source` (`make offset-corners` still drives its tap 91 run through the reference's
-output at tap 52, and has not been rerun since the comparator benches took that output).
+output at tap 52, and has not been rerun since the comparator benches took that output) and
+`drawn_blocks` (the reference string, the delay line and the recycle sense are not drawn yet).
 
 `make pulser-rest` fires the weak end's code pairs on the bench core alone at 0, 27 and 70 C. On commit
 7d28ae4 every second frame held within 8.9 mV of the same code fired from rest (255 twice at 70 C), the
