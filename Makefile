@@ -11,7 +11,7 @@ export OPENBLAS_NUM_THREADS := 1
 RTL := rtl/ampcal_ctrl.sv
 COSIM := rtl/ampcal_pkg.sv bench/cosim_top.sv $(RTL)
 
-.PHONY: all setup rtl layout calibration plots test unit signoff reset-run weak-30v crossed offset-corners offset-pairs \
+.PHONY: all setup rtl layout calibration plots doc-plots test unit signoff reset-run weak-30v crossed offset-corners offset-pairs \
   mismatch-30v model-sweep flow logic rate accuracy-check pulser-rest clean
 
 all: setup rtl calibration plots
@@ -36,13 +36,23 @@ build/rtl/cosim_top.vvp: $(COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -s cosim_top -o $@ $(COSIM)
 
-# Typical power-up calibration of all five levels, outside the sign-off tool
-calibration: rtl
+# Typical power-up calibration of all five levels on the extracted comparator and bank, as CI runs it
+calibration: rtl layout
 	mkdir -p build/run
-	$(PYTHON) scripts/startup.py | tee build/run/startup.txt
+	signoff sim signoff/ampcal.toml startup --corner tt -j 1 --out build/startup | tee build/run/startup.txt
 
 plots:
-	$(PYTHON) scripts/plot_startup.py build/run/startup-tt/startup_traces.npz doc/startup_tt.png
+	$(PYTHON) scripts/plot_startup.py build/startup/spec/startup/tt/startup_traces.npz build/startup_tt.png
+
+# The datasheet's plots, redrawn from the folder of a whole sign-off run (CI's, or make signoff's)
+RUN ?= build/signoff/ampcal
+
+doc-plots:
+	$(PYTHON) scripts/plot_startup.py $(RUN)/spec/startup/tt/startup_traces.npz doc/startup_tt.png
+	$(PYTHON) scripts/plot_datasheet.py held $(RUN) doc/held_code.png
+	$(PYTHON) scripts/plot_datasheet.py offset $(RUN) doc/offset_histogram.png
+	$(PYTHON) scripts/plot_datasheet.py delay $(RUN) doc/delay_steps.png
+	$(PYTHON) scripts/plot_datasheet.py current $(RUN) doc/frame_current.png
 
 # Reset during the first 30 V charge on transistors, with its result kept in build/run
 reset-run:
@@ -54,15 +64,20 @@ weak-30v: rtl
 	mkdir -p build/run
 	$(PYTHON) scripts/weak_30v.py | tee build/run/weak_30v.txt
 
-# Time points and seconds of a 1.2 us whole-circuit run from reset at tt, outside CI
+# Time points and seconds of a 1.2 us whole-circuit run from reset at tt, with the default and the
+# candidate solver options side by side, outside CI
 rate:
 	mkdir -p build/run
-	$(PYTHON) scripts/rate.py | tee build/run/rate.txt
+	$(PYTHON) scripts/rate.py --steps >build/run/rate_default.txt & default=$$!; \
+	$(PYTHON) scripts/rate.py --steps --candidate >build/run/rate_candidate.txt; candidate=$$?; \
+	wait $$default && test $$candidate -eq 0
+	paste build/run/rate_default.txt build/run/rate_candidate.txt | tee build/run/rate.txt
 
-# The 30 V search at tt with the whole-circuit solver options and with chgtol at 0.1 pC
+# The 30 V search and the weak end's two-frame decks at tt, slow_cold and fast_hot, with the whole-circuit
+# solver options and with chgtol at 0.1 pC, four runs at once
 accuracy-check:
 	mkdir -p build/run
-	$(PYTHON) scripts/accuracy_check.py | tee build/run/accuracy_check.txt
+	$(PYTHON) scripts/accuracy_check.py --jobs 4 | tee build/run/accuracy_check.txt
 
 # The bench core alone at the weak end of 30 V: four code pairs against the same codes from rest, at 0, 27 and 70 C
 pulser-rest:

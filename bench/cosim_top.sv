@@ -4,6 +4,7 @@
 module cosim_top #(
   parameter int VARIANT    = 0,            // 0 search logic, 1 30 V frame after the search, 2 stored codes loaded, 3 settle frame skipped
   parameter int ALONE_CODE = -1,           // variant 1: 0..255 fires this code alone, with no search before it
+  parameter int NEXT_CODE  = -1,           // variant 1 with ALONE_CODE: 0..255 fires this code in the next frame
   parameter int CODE       = 180,          // variant 2: stored for every level
   parameter logic [3:0] DELAY_TRIM = 4'd8, // variants 2 and 3: as if the settle frame had found it
   parameter logic [4:0] LOWER_NEXT = 5'd0, // variant 2: levels whose first pulse takes the lower window
@@ -90,14 +91,16 @@ module cosim_top #(
   end
 
   // 30 V FRAME OF THE FINAL CODE
-  // One more frame of the 30 V level's final code, after its search or alone. It follows the logic's own
-  // frame counter, so it has the timing of a search frame, and the settle frame runs first in both cases.
+  // One more frame of the 30 V level's final code, after its search or alone, and a chosen code in the frame
+  // after the one fired alone. It follows the logic's own frame counter, so it has the timing of a search
+  // frame, and the settle frame runs first in every case.
   logic own_run = 1'b0, own_stop = 1'b0, own_strobe = 1'b0, own_release = 1'b0;
   wire       alone  = FRAMES30 && ALONE_CODE >= 0;
-  wire [7:0] code   = alone ? 8'(ALONE_CODE) : ctrl.codes[4];
+  wire       next   = alone && NEXT_CODE >= 0 && ctrl.cal_level == 3'd4 && ctrl.bit_index == 3'd6;
+  wire [7:0] code   = alone ? (next ? 8'(NEXT_CODE) : 8'(ALONE_CODE)) : ctrl.codes[4];
   wire [6:0] coarse = {1'b0, code[7:2]} + 7'(WINDOW30_START);
   wire       own    = FRAMES30 && !ctrl.settling
-                      && (alone ? (ctrl.cal_level == 3'd4 && ctrl.bit_index == 3'd7)
+                      && (alone ? (ctrl.cal_level == 3'd4 && ctrl.bit_index == 3'd7 || next)
                                 : (ctrl.cal_level == 3'd3 && ctrl.bit_index == 3'd7));
   wire [6:0] count  = ctrl.clock_count;
 

@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 import measure
+import step_phases
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -54,10 +55,10 @@ def netlist_origin():
 
 
 class Setting:
-    """Where a bench runs: the tool's header and netlist when it runs the bench, else a hand-made typical corner."""
+    """Where a bench runs: the tool's header and netlist when it runs the bench, else a hand-made corner, tt unless named."""
 
-    def __init__(self, name):
-        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    def __init__(self, name, corner=None):
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
         self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / f"{name}-{self.corner}"))
         self.folder.mkdir(parents=True, exist_ok=True)
         self.process = os.environ.get("SIGNOFF_PROCESS", HAND_CORNERS.get(self.corner, HAND_CORNERS["tt"])[0])
@@ -139,18 +140,41 @@ def run(setting, name, deck, minutes=30):
 # about 10 pA a node, which the idle current of the current bench includes.
 # A charge below chgtol is held to reltol times chgtol a step, and the default of 10 fC sets the step
 # of every small switching node in the delay line, the flop and the buffers. At 0.1 pC the time points
-# halve, but wakeup at fast_hot stopped with it, so the whole-circuit runs keep the default and make
-# accuracy-check and make rate keep the candidate (design notes).
+# halve, but the held voltage moved by 2.57 mV in the 30 V search at fast_hot and startup stopped at tt,
+# so the whole-circuit runs keep the default and make accuracy-check and make rate keep the candidate.
 DEFAULT_SOLVER = ["option klu", "option rshunt=1e11"]
 SOLVER = DEFAULT_SOLVER
 CANDIDATE_SOLVER = [*DEFAULT_SOLVER, "option chgtol=1e-13"]
 
 
-def traces_control(stop_s, table, step_s=1e-9, extra=()):
-    """A transient to stop_s whose chosen nodes are written on an even grid for measure.read_table."""
+def traces_control(stop_s, table, step_s=1e-9, extra=(), steps=None):
+    """A transient to stop_s whose chosen nodes are written on an even grid for measure.read_table.
+
+    With steps, dump, stop and the strobe are also written at every accepted time point, and the
+    transient's time points and seconds are printed (`rusage all`)."""
     nodes = " ".join([*TRACES, *(f"v({name})" for name in extra)])
-    return "\n".join([*SOLVER, f"tran {step_s:g} {stop_s:g} 0 20n", f"linearize {nodes}",
-                      "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {nodes}"])
+    lines = [*SOLVER, f"tran {step_s:g} {stop_s:g} 0 20n", "set wr_singlescale", "set wr_vecnames"]
+    if steps:
+        lines += [f"wrdata {steps} {' '.join(step_phases.STEP_NODES)}", "rusage all"]
+    return "\n".join([*lines, f"linearize {nodes}", f"wrdata {table} {nodes}"])
+
+
+RUSAGE = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
+          "analysis_s": r"Transient analysis time\s*=\s*([0-9.eE+-]+)", "load_s": r"Transient load time\s*=\s*([0-9.eE+-]+)",
+          "iterations": r"Transient iterations\s*=\s*(\d+)"}
+
+
+def read_rusage(log):
+    """Time points, iterations and seconds of the transient, from the log of `rusage all`; each exactly once."""
+    figures = {}
+    for name, pattern in RUSAGE.items():
+        found = re.findall(rf"(?m)^\s*{pattern}\s*$", log)
+        if len(found) != 1:
+            raise SimulationError(f"rusage: {len(found)} lines for {name}, one expected")
+        figures[name] = float(found[0])
+    if figures["accepted"] < 2 or figures["analysis_s"] <= 0 or not 0 <= figures["load_s"] <= figures["analysis_s"]:
+        raise SimulationError(f"rusage figures make no sense: {figures}")
+    return figures
 
 
 def read_traces(path, extra=()):

@@ -2,6 +2,7 @@ import numpy as np
 
 import measure
 import simulate
+import step_phases
 
 CALIBRATION_END_S = (simulate.RESET_RELEASE_S + simulate.SETTLE_S
                      + simulate.CONSTANTS["SEARCH_FRAMES"] * simulate.FRAME_S + 10e-9)
@@ -47,8 +48,12 @@ def main():
 
     extra = ["drift_hi", "drift_lo", "cal_done", "range_err"]
     stop_s = FIRST_PULSE_S + len(PULSES) * SPACING_S
-    deck = simulate.ip_deck(setting, "startup", stimulus(trim), simulate.traces_control(stop_s, "startup.txt", 2e-9, extra), logic)
-    simulate.run(setting, "startup", deck, minutes=60)
+    control = simulate.traces_control(stop_s, "startup.txt", 2e-9, extra, steps="startup_steps.txt")
+    log = simulate.run(setting, "startup", simulate.ip_deck(setting, "startup", stimulus(trim), control, logic), minutes=60)
+    rusage = simulate.read_rusage(log)
+    print(f"accepted_points = {rusage['accepted']:.0f}")
+    print(f"analysis_minutes = {rusage['analysis_s'] / 60:.1f}")
+    print("\n".join(step_phases.report(step_phases.count(step_phases.read(setting.folder / "startup_steps.txt"), setting.vdd))))
     table = simulate.read_traces(setting.folder / "startup.txt", extra)
     found = measure.frames(table, setting.vdd)
 

@@ -6,7 +6,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import accuracy_check  # noqa: E402
-import rate  # noqa: E402
 import simulate  # noqa: E402
 
 RUSAGE = """Total iterations = 10606
@@ -25,7 +24,7 @@ Transient iterations for the last time point = 0
 
 # RUSAGE LOG
 def test_rusage_is_read():
-    figures = rate.read_rusage(RUSAGE)
+    figures = simulate.read_rusage(RUSAGE)
     assert figures["accepted"] == 2181
     assert figures["rejected"] == 891
     assert figures["iterations"] == 10184
@@ -43,7 +42,7 @@ def test_rusage_is_read():
 ], ids=["missing", "garbled", "two_runs", "load_beyond_analysis", "no_analysis", "empty"])
 def test_rusage_that_is_not_whole_fails(log):
     with pytest.raises(simulate.SimulationError):
-        rate.read_rusage(log)
+        simulate.read_rusage(log)
 
 
 # ACCURACY CHECK
@@ -92,3 +91,57 @@ def test_any_changed_decision_fails(change):
 def test_incomplete_run_fails(candidate):
     with pytest.raises(accuracy_check.AccuracyError):
         accuracy_check.compare(search_run(), candidate)
+
+
+# WEAK-END PAIRS
+def pair_table(codes=((70, 3), (70, 3)), charges=(1.0e-6, 3.0e-6)):
+    """Two 30 V frames of the given coarse and fine steps, chg pulses and an inductor current of 1 mA per us."""
+    from test_measure import VDD, frame_table, square
+    table = frame_table([(0.0, *codes[0], 30.6567, False), (2e-6, *codes[1], 30.6586, False)])
+    table["chg"] = square(table["time"], [(start, start + 0.2e-6) for start in charges])
+    table["inductor"] = table["time"] * 1e3
+    return table, VDD
+
+
+def test_pair_figures_read_held_voltages_and_current_at_next_charge():
+    table, vdd = pair_table()
+    figures = accuracy_check.pair_figures(table, vdd, 235, 235)
+    assert figures["held_first_v"] == pytest.approx(30.6567)
+    assert figures["held_second_v"] == pytest.approx(30.6586)
+    assert figures["current_at_second_charge_a"] == pytest.approx(3.0e-3, abs=2e-6)
+
+
+def test_pair_of_other_codes_fails():
+    table, vdd = pair_table(codes=((72, 0), (70, 0)))
+    assert accuracy_check.pair_figures(table, vdd, 240, 232)["held_first_v"] == pytest.approx(30.6567)
+    with pytest.raises(accuracy_check.AccuracyError):
+        accuracy_check.pair_figures(table, vdd, 232, 240)
+
+
+def test_pair_with_one_charge_fails():
+    table, vdd = pair_table(charges=(1.0e-6,))
+    with pytest.raises(accuracy_check.AccuracyError):
+        accuracy_check.pair_figures(table, vdd, 235, 235)
+
+
+def pair(held_first=30.6567, held_second=30.6586, current=89.9e-6):
+    return {"held_first_v": held_first, "held_second_v": held_second, "current_at_second_charge_a": current}
+
+
+def test_pair_within_the_check_passes():
+    held, current, failures = accuracy_check.compare_pair(pair(), pair(held_second=30.6601, current=120e-6))
+    assert held == pytest.approx(1.5e-3) and current == pytest.approx(30.1e-6) and failures == []
+
+
+@pytest.mark.parametrize("changed", [pair(held_first=30.6592), pair(held_second=30.6561), pair(current=125e-6),
+                                     pair(current=54e-6)], ids=["first_held", "second_held", "current_up", "current_down"])
+def test_pair_beyond_the_check_fails_in_both_orders(changed):
+    assert len(accuracy_check.compare_pair(pair(), changed)[2]) == 1
+    assert len(accuracy_check.compare_pair(changed, pair())[2]) == 1
+
+
+def test_pair_without_a_figure_fails():
+    incomplete = pair()
+    del incomplete["current_at_second_charge_a"]
+    with pytest.raises(accuracy_check.AccuracyError):
+        accuracy_check.compare_pair(pair(), incomplete)
