@@ -1082,3 +1082,159 @@ offset sigma, noise and ``levels_error``:
 
 ``make offset-corners`` still runs the offset bench at tap 91 through the tap 52 sections, and has not
 been rerun (``signoff/pending``).
+
+Whole-circuit rate through the rebuilt core
+-------------------------------------------
+
+We took chgtol at 0.1 pC through the bench core of commit 3016938, whose return switch opens only for
+the drain after ``dump`` and grounds ``la`` again about 200 ns later. Every run below used the tree of
+commit 99ff2c0 or a scratch copy of it with chgtol at 0.1 pC in every whole-circuit run (the candidate).
+
+- The deck that stopped before now runs. ``signoff sim signoff/ampcal.toml wakeup --corner fast_hot``
+  on the scratch copy ran through, with ``wakeup`` at 707 ns and ``wake_threshold`` at 0.0034 mV,
+  where the CI run of 00f48cf had stopped at 2.23 us on the core before 3016938. No stopping deck was
+  left to cut there.
+- The accuracy check now has the weak end. ``make accuracy-check`` adds two-frame decks at 3.0 V with L
+  and C0 at +20% (235 twice, and 240 then 232, after the settle frame) and runs them and the 30 V
+  search at tt, slow_cold and fast_hot, four runs at once. The pairs held within 1.71 mV and the
+  inductor current at the next charge within 0.57 uA at all three corners. The searches found the
+  same trims (33, 15 and 54), trials, codes and decisions, but at fast_hot the candidate held frame 8
+  (code 131) 2.57 mV above the default, over the check's 2 mV. tt and slow_cold stayed within 1.33
+  and 1.10 mV. The reference searches took 9.8 to 9.9 minutes and the candidate's 6.2 to 6.4.
+- ``startup`` stopped with the candidate. ``signoff sim signoff/ampcal.toml startup --corner tt`` on
+  the scratch copy stopped with "Timestep too small" at 23.297 us in ``dlow``, 7 ns after the strobe
+  of a 25 V frame. ``dlow`` was carrying the inductor's 30 mA back-swing after the transfer, and no
+  pulser node was moving. The deck cut at 23.4 us and run by hand stopped at the same time. Each of
+  three unrelated changes let the cut deck run through: 1 ohm instead of 0.1 ohm in ``dlow``, abstol
+  at 0.1 nA instead of 1 pA, and the node shunt at 1 Gohm instead of 100 Gohm. It is a solver point,
+  like the stops of the earlier attempts, rather than a fault of one device, and no change was kept.
+- Result: the check fails at fast_hot and ``startup`` stops, so the whole circuit keeps ngspice's
+  default chgtol. ``rate_goal`` stays in ``signoff/pending`` after four recorded attempts.
+
+``make rate`` now runs its deck with both settings side by side and prints the points of each phase
+(``scripts/step_phases.py``). A point counts in the first window that holds it: 40 ns after ``stop``
+rises, 30 ns after the strobe rises, the first 400 ns after ``dump`` rises (the drain), the rest of
+``dump`` (the idle state), and the remainder. The run of commit 99ff2c0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - After ``stop``
+     - After the strobe
+     - Drain
+     - Rest of ``dump``
+     - Other
+     - Accepted points
+     - Analysis time (s)
+   * - default chgtol
+     - 1035
+     - 12
+     - 335
+     - 789
+     - 38
+     - 2209
+     - 37.97
+   * - chgtol 0.1 pC
+     - 446
+     - 8
+     - 201
+     - 367
+     - 24
+     - 1046
+     - 20.18
+
+That is 2.11 times fewer points but only 1.88 times less analysis time, because each of the
+candidate's points took more Newton iterations (5.2 against 4.7). Two other ngspice runs shared
+the eight cores with the pair. The settle frame's delay-trim trials run while ``dump`` is high, so most
+of this deck's points fall after ``stop`` and in the rest of ``dump``.
+
+``startup`` ran at tt on the extracted comparator and bank, with the default on the tree of 99ff2c0
+and with the candidate on the scratch copy, side by side on the same machine. The candidate's run
+stopped at 23.297 us, so its points are compared with the default's up to 23.29 us. A third run took
+the candidate through the whole of ``startup`` with ``dlow`` at 1 ohm, by hand on the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - After ``stop``
+     - After the strobe
+     - Drain
+     - Rest of ``dump``
+     - Other
+     - Accepted points
+     - Analysis time (min)
+   * - default, to 23.29 us
+     - 6722
+     - 2002
+     - 5660
+     - 2950
+     - 6647
+     - 23981
+     -
+   * - chgtol 0.1 pC, to 23.29 us
+     - 3506
+     - 928
+     - 3778
+     - 1820
+     - 5149
+     - 15181
+     -
+   * - default, whole run
+     - 21788
+     - 9187
+     - 24354
+     - 13349
+     - 25310
+     - 93988
+     - 28.3
+   * - chgtol 0.1 pC, ``dlow`` at 1 ohm, whole run
+     - 12113
+     - 4210
+     - 15874
+     - 10360
+     - 18828
+     - 61385
+     - 20.2
+
+The default's ``startup`` took 31.5 minutes in all (trim search included), with level errors
+within 0.094 V. With the option the bursts after ``stop`` and the strobe fell
+by 1.8 and 2.2 times, while the drain fell by 1.5 times and the idle state and the remainder by only
+1.3, so the whole run took 1.53 times fewer points and 1.40 times less analysis time. The two whole
+runs overlapped for 5 of their minutes only, so their times compare roughly. Even if the option held
+its accuracy, ``startup`` would stay well short of twice the rate.
+
+The idle state was examined from these counts and one hand deck.
+
+- The lx tank is overdamped once ``la`` is grounded again after the drain. The core alone, fired once
+  by hand (0.7 us charge at 3.6 V) and then left in ``dump`` for 5 us with the default solver, took 20
+  points every 400 ns in the idle state, the 20 ns largest step, with the transducer's motional branch
+  removed.
+- With the transducer in place the same deck took 36 points every 400 ns through the whole 5 us, and
+  in ``startup``'s long idle periods the step stays near 5.7 ns (about 35 points every 200 ns) for 4 us.
+  That is the motional branch (160 uH and 25 pF behind 1.2 kohm, Q of 2 at 2.5 MHz) ringing down into
+  the short on tx, and the solver follows its decay at tens of points a period until its flux falls
+  under chgtol. The short would need about 3.9 kohm to overdamp that branch, which would leave C0
+  charged at the next charge (design review R23), so the idle state keeps its 20 ohm short.
+
+The model's offset samples in one deck
+--------------------------------------
+
+The model bench's 60 mismatch samples are 60 ngspice runs of one comparator each. We tried one deck of
+60 comparator instances, each with its own input network, strobe buffer, loads and reference sections,
+bisected together with a bracket of its own in one control loop. The kit draws mismatch for each device
+instance, so the copies drew independent offsets: without the mismatch sections six copies tripped
+within 0.2 uV of each other, and with them at seed 1 they read from -2.45 to +0.49 mV. Draws follow deck
+order, so copy 1 gave the same trip as the old seed-1 run (0.4147 mV).
+
+- Failure: the deck was slower. ``signoff sim signoff/ampcal.toml model --corner tt`` on commit 99ff2c0
+  and on a scratch copy with the one-deck samples, started together, took 7.5 and 11.4 minutes, of which
+  the samples took 210 s as 60 runs and 437 s as one deck. The offset sigma read 1.335 and 1.520 mV on
+  the different draws, and ``levels_error`` 0.342 and 0.346 V.
+- Cause: the device evaluations are most of a run's cost, and the copies share one time axis, so every
+  copy is solved at every other copy's regeneration. The total Newton iterations rose from 12.7k for one
+  copy to 19.0k for 60, and the cost per copy from 4.45 s alone to 5.1, 5.6 and 7.3 s in decks of 5, 15
+  and 60 (hand runs under the same load). KLU cut the 60-copy deck by about a fifth, still about twice the
+  separate runs.
+- Fix: none. The samples stay 60 separate runs, and the model bench's length in CI is unchanged.

@@ -192,6 +192,18 @@ circuit and the plan for the step. Its findings follow.
        per-frame difference (20 mV). ``calibrate``'s own row ``alone_minus_ninth`` holds the same 50 mV
        at every corner. ``make pulser-rest`` fires the weak end's code pairs on the core alone at 0, 27
        and 70 C (design notes, The pulser at rest between frames).
+   * - R24
+     - The solver's accuracy check used nominal L, C0 and 3.6 V, where the rebuilt core is within 5 uA of
+       zero at every next charge. At the weak end the drain still rings at the next charge 140 to 240 ns
+       after ``dump``, and 35 uA there fills the check's 2 mV unseen.
+     - medium
+     - ``make accuracy-check`` adds two-frame decks at the weak end (3.0 V, L and C0 at +20%), 235 twice
+       and 240 then 232, at tt, slow_cold and fast_hot, and compares the held voltages (2 mV) and the
+       inductor current as the next charge starts (35 uA) between the default and chgtol at 0.1 pC. The
+       30 V search runs at the same three corners.
+     - ``make accuracy-check`` on commit 99ff2c0: the pairs held within 1.71 mV and
+       0.57 uA at all three corners, but the 30 V search at fast_hot moved frame 8 by 2.57 mV, so the
+       whole circuit keeps the default (design notes, Whole-circuit rate through the rebuilt core).
    * - R25
      - The plan's duty condition (inductor within 1 mA of zero 240 ns after ``dump``) let a leftover
        move the next 30 V pulse by 57 to 75 mV, and 240 ns holds only at coarse code 58.
@@ -242,5 +254,5 @@ circuit and the plan for the step. Its findings follow.
        56 and 63, and ``tests/rtl/tb_operate.sv`` the flags on both sides of the 25 V windows. The model's
        block runs and ``make crossed`` run ``ref_taps``.
 
-Findings R17 to R21 (the energy recycle) and R24 (the solver option through the rebuilt core) join the
-table with the parts that they guard, which are not built yet. ``signoff/pending`` lists them.
+Findings R17 to R21 (the energy recycle) join the table with the parts that they guard, which are not
+built yet. ``signoff/pending`` lists them.

@@ -50,11 +50,21 @@ def count(table, vdd):
 
 
 def read(path, until=None):
-    """The step table that a bench wrote with wrdata of STEP_NODES before any linearize, up to until (s)."""
-    raw = measure.read_table(path)
-    if len(raw) != len(COLUMNS):
-        raise measure.MeasureError(f"{path} holds {len(raw)} columns, {len(COLUMNS)} expected")
-    table = dict(zip(COLUMNS, raw.values()))
+    """The step table that a bench wrote with wrdata of STEP_NODES before any linearize, up to until (s).
+
+    Two steps closer than wrdata's printed digits repeat a time, so time need only not decrease."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"can't read {path}: {error}") from None
+    if len(names) != len(COLUMNS) or rows.shape[0] < 2 or rows.shape[1] != len(COLUMNS):
+        raise measure.MeasureError(f"{path} has {len(names)} names and {rows.shape[1] if rows.size else 0} columns, "
+                                   f"{len(COLUMNS)} expected")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise measure.MeasureError(f"{path}: time goes back")
+    table = {name: rows[:, index] for index, name in enumerate(COLUMNS)}
     if until is None:
         return table
     if until > table["time"][-1]:

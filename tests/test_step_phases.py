@@ -84,6 +84,15 @@ def test_short_or_garbled_step_file_fails(tmp_path, text):
         step_phases.read(path)
 
 
+def test_repeated_time_is_read_and_time_going_back_fails(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text("time v(dump) v(xip.stop) v(xip.strobe)\n0 0 0 0\n1e-9 1.2 0 0\n1e-9 1.2 1.2 0\n")
+    assert len(step_phases.read(path)["time"]) == 3
+    path.write_text("time v(dump) v(xip.stop) v(xip.strobe)\n0 0 0 0\n1e-9 1.2 0 0\n0.9e-9 1.2 1.2 0\n")
+    with pytest.raises(measure.MeasureError):
+        step_phases.read(path)
+
+
 def test_missing_step_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         step_phases.read(tmp_path / "steps.txt")

@@ -99,8 +99,9 @@ fault keeps a trial bit on an invalid decision, and the logic testbench found 35
 
 No row of the specification stands unmet, so none is carried as out of reach after three recorded
 attempts. `signoff/pending` holds five items of the project's own: `ci_time` (CI runs longer than its
-30-minute aim, below), `rate_goal` (the whole circuit runs 1.95 times faster with chgtol at 0.1 pC,
-short of the goal of twice, after three recorded attempts, and the option is not taken), `recycle` (the
+30-minute aim, below), `rate_goal` (chgtol at 0.1 pC gives at best 1.88 times less analysis time,
+short of the goal of twice, fails the accuracy check at fast_hot and stops `startup`, so after four
+recorded attempts the option is not taken), `recycle` (the
 energy-recycling calibration that the specification announces is not built yet) and
 `offset_corners_source` (`make offset-corners` still drives its tap 91 run through the reference's
 output at tap 52, and has not been rerun since the comparator benches took that output) and
@@ -137,17 +138,20 @@ transducer. The layouts are drawn by `scripts/plot_layout.py` from the GDS that 
 On a fresh machine with the tools of this workplace (ngspice 45, Icarus 13, Magic, KLayout, Yosys,
 OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP kit under `$PDK_ROOT`, and `signoff`):
 
-    make          # installs numpy, scipy, matplotlib, pytest and cocotb, runs the typical power-up calibration, plots it
+    make          # installs numpy, scipy, matplotlib, pytest and cocotb, draws the core, runs the typical power-up calibration, plots it
     make test     # all of CI: unit tests, Icarus tests of the logic, the layouts, then signoff run on both configurations
 
-`make` runs the whole circuit's power-up calibration at tt with every block from its schematic, so its
-level errors are not CI's, whose `startup` runs the same search on the extracted comparator and bank
-(30.8 minutes in the CI run of 0b0ca37). It prints every search frame as it ends, with the minutes
-taken, and writes the calibration's figures to `build/run/startup.txt`. `make layout` builds the drawn
-comparator and bank from their Magic scripts into `build/layout`, and `python3 scripts/plot_layout.py
-GDS PNG` draws a layout. `make flow` takes the logic through the kit's OpenROAD flow (`flow/run_flow.py`, about 5
-minutes) and draws the routed block, and `make logic` runs the logic's cocotb testbench and its reset
-test. These targets run outside CI, and their last results are in the documents:
+`make` builds the drawn comparator and bank and runs the whole circuit's power-up calibration at tt on
+their extracted netlists, with `signoff sim signoff/ampcal.toml startup`, which is CI's `startup` bench
+at that corner, so its figures are CI's. It prints the level errors, the operating pulses and the solver's
+time points in each phase of the frame, writes them to `build/run/startup.txt` and the plot to
+`build/startup_tt.png`, and leaves the committed files alone. `make doc-plots RUN=FOLDER` redraws the
+documents' plots from the folder of a whole sign-off run (`build/signoff/ampcal` after `make test`).
+`make layout` builds the drawn comparator and bank from their Magic scripts into `build/layout`, and
+`python3 scripts/plot_layout.py GDS PNG` draws a layout. `make flow` takes the logic through the kit's
+OpenROAD flow (`flow/run_flow.py`, about 5 minutes) and draws the routed block, and `make logic` runs the
+logic's cocotb testbench and its reset test. These targets run outside CI, and their last results are in
+the documents:
 
 | target | what it runs | result kept in |
 |---|---|---|
@@ -157,8 +161,8 @@ test. These targets run outside CI, and their last results are in the documents:
 | `make crossed` | each block's shortest bench at nine crossed corners | `doc/crossed_corners.rst` |
 | `make offset-corners` | the offset sigma at slow_cold and fast_hot, and at tap 91 (0.956 V) at slow_cold | `doc/design_notes.rst` |
 | `make model-sweep` | the model with battery in 0.1 V steps and L and C0 in 5% steps at every corner | `doc/datasheet.rst` |
-| `make rate` | 1.2 us of the whole circuit from reset at tt, with the time points and seconds of `rusage all` | `doc/design_notes.rst` |
-| `make accuracy-check` | the 30 V search at tt with the whole-circuit solver options and with ngspice's default chgtol | `doc/design_notes.rst` |
+| `make rate` | 1.2 us of the whole circuit from reset at tt with the default solver options and with chgtol at 0.1 pC side by side, with the time points and seconds of `rusage all` and the points of each phase | `doc/design_notes.rst` |
+| `make accuracy-check` | the 30 V search and the weak end's two-frame decks at tt, slow_cold and fast_hot, with the default solver options and with chgtol at 0.1 pC | `doc/design_notes.rst` |
 | `make offset-pairs` | `offset` at tt with 60 seeds on the split input pair and on a whole-device pair in a scratch copy | `doc/design_notes.rst` |
 | `make mismatch-30v` | the 30 V search at tt with the kit's mismatch on six fixed seeds, at the trim found without mismatch | `doc/design_notes.rst` |
 
@@ -199,23 +203,32 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 
 Inside each use of the delay line the time step is set by ngspice's charge floor on the small
 switching nodes (delay stages, pickoffs, the kit flop, the buffers), not by one node (design notes).
-With chgtol at 0.1 pC, which leaves every node that holds a decided voltage (att, vth and the pulser)
-on its relative tolerance, the 1.2 us deck of `make rate` (reset at tt, hand header, the settle frame's
-first two trim trials) took, run side by side on the same machine:
+chgtol at 0.1 pC lifts that floor while every node that holds a decided voltage (att, vth and the
+pulser) stays on its relative tolerance. Through the rebuilt bench core it was tried for the fourth
+time, on commit 99ff2c0, and the points of each phase of the frame were counted with
+`scripts/step_phases.py` (40 ns after `stop`, 30 ns after the strobe, the first 400 ns of `dump`, the
+rest of `dump`, and the remainder). The `make rate` pair and the two `startup` runs to 23.29 us ran
+side by side on the same machine, and the two whole runs of `startup` overlapped for 5 minutes.
 
-| tree and solver | accepted points | rejected points | analysis time |
-|---|---|---|---|
-| 6967399, default chgtol | 2181 | 891 | 101.1 s |
-| c111833, chgtol 0.1 pC | 1003 | 363 | 51.7 s |
+| run | after `stop` | after the strobe | drain | rest of `dump` | other | accepted points | analysis time |
+|---|---|---|---|---|---|---|---|
+| `make rate`, default chgtol | 1035 | 12 | 335 | 789 | 38 | 2209 | 37.97 s |
+| `make rate`, chgtol 0.1 pC | 446 | 8 | 201 | 367 | 24 | 1046 | 20.18 s |
+| `startup` at tt, default, to 23.29 us | 6722 | 2002 | 5660 | 2950 | 6647 | 23981 | |
+| `startup` at tt, chgtol 0.1 pC, to 23.29 us | 3506 | 928 | 3778 | 1820 | 5149 | 15181 | |
+| `startup` at tt, default, whole run | 21788 | 9187 | 24354 | 13349 | 25310 | 93988 | 28.3 min |
+| `startup` at tt, chgtol 0.1 pC with `dlow` at 1 ohm, whole run | 12113 | 4210 | 15874 | 10360 | 18828 | 61385 | 20.2 min |
 
-That is 1.95 times the rate, short of the goal of twice, and the 30 V search of `make accuracy-check`
-kept every code and decision with the option. But `wakeup` stopped with "Timestep too small" at
-fast_hot in the CI run of 00f48cf, and `startup` took 40.4 minutes there against 40.7 before. The whole
-circuit therefore runs with the default again, and `make rate --candidate` and `make accuracy-check`
-keep the option for the next attempt. The rebuilt bench pulser core (commit 3016938) grounds `la`
-again about 200 ns after `dump` rises, so the idle tank is overdamped, and holds about 12 pF on `la`
-instead of the 20 pF that commit 9431e97 had given it. The option has not been tried through that
-core yet. This stands in `signoff/pending` as `rate_goal`.
+The option gives 2.11 times fewer points on the deck of `make rate` but only 1.88 times less analysis
+time, and 1.53 and 1.40 times on `startup`, whose drain, idle state and remainder gain little. The weak
+end's two-frame decks of `make accuracy-check` held within 1.71 mV and 0.57 uA at tt, slow_cold and
+fast_hot, but its 30 V search at fast_hot moved one frame by 2.57 mV, over the check's 2 mV, and
+`startup` stopped with the option at tt ("Timestep too small" at 23.297 us in the bench pulser's
+`dlow`, a solver point that each of three unrelated changes moved away). The whole circuit therefore
+keeps ngspice's default, and `rate_goal` stays in `signoff/pending` as out of reach after four recorded
+attempts. In the idle state the lx tank is overdamped once `la` is grounded again after the drain, and
+the step is held near 6 ns by the transducer's motional branch, which rings down into the short on tx
+at a Q of 2 (design notes, Whole-circuit rate through the rebuilt core).
 
 The CI run of 0b0ca37 took 2844 s on eight cores, and both configurations ended SIGNOFF PASS. The
 sign-off report gives 2040 s for the rows of the whole circuit's configuration and 791 s for its three
@@ -225,7 +238,10 @@ planted faults, which run after them. The command benches' own minutes add up to
 (four wakes, two of them at the string's slowest taps) and `current` 1.0. CI stays over its aim of 30 minutes, which stands in `signoff/pending` as
 `ci_time`.
 
-## Notes on the benches
+The model bench's 60 offset samples stay 60 separate runs of one comparator. One deck of 60 instances,
+bisected together, took 437 s against 210 s for the separate runs at tt, because every instance is
+solved at every other instance's time points (design notes, The model's offset samples in one deck).
+
 ## Notes on the benches
 
 - The 50 MHz clock and the reset of the whole-circuit benches are made inside Icarus, next to the logic
