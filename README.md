@@ -36,8 +36,9 @@ without changing the stored codes.
 Every binding row and every row of the project's own is met, and both configurations ended SIGNOFF
 PASS in the CI run of commit 0b0ca37 in a fresh clone (`.ci/run` with an empty HOME, 2844 s on eight
 cores). The table gives every figure at tt / slow_cold / fast_hot from that one run. The commits after
-it change only the documents, their plots and the text of `signoff/pending` (its CI time and the
-row `drawn_blocks` for the blocks not yet drawn).
+it leave the circuits and the benches' decks as they were, apart from `startup` also writing its time
+points, and the CI run of commit daba0f9 ended SIGNOFF PASS on both configurations with the same figure
+in every row of its value table.
 In every transistor run the comparator and the bank are
 simulated from their capacitance-only extraction, and the reference string, the delay line and the kit
 buffers from their schematics. The model takes its block parameters from simulations of the same
@@ -230,13 +231,20 @@ attempts. In the idle state the lx tank is overdamped once `la` is grounded agai
 the step is held near 6 ns by the transducer's motional branch, which rings down into the short on tx
 at a Q of 2 (design notes, Whole-circuit rate through the rebuilt core).
 
-The CI run of 0b0ca37 took 2844 s on eight cores, and both configurations ended SIGNOFF PASS. The
-sign-off report gives 2040 s for the rows of the whole circuit's configuration and 791 s for its three
-planted faults, which run after them. The command benches' own minutes add up to 132.4: `startup`
-(trim search, settle frame, 40 search frames, four operating pulses 5 us apart) 30.8, `weak30` 13.2,
-`calibrate` 15.0 to 15.8 a corner, the model bench 7.7 to 8.2 a corner, `wakeup` 5.7 to 6.1 a corner
-(four wakes, two of them at the string's slowest taps) and `current` 1.0. CI stays over its aim of 30 minutes, which stands in `signoff/pending` as
+The CI run of daba0f9 took 3330 s on eight cores in a fresh clone, and both configurations ended
+SIGNOFF PASS. The sign-off report gives 2433 s for the rows of the whole circuit's configuration and
+881 s for its three planted faults, which run after them. The command benches' own minutes add up to
+154.4: `startup` (trim search, settle frame, 40 search frames, four operating pulses 5 us apart) 36.3,
+`weak30` 16.6, `calibrate` 18.0 to 18.6 a corner, the model bench 8.2 to 8.7 a corner, `wakeup` 6.6 to
+6.9 a corner (four wakes, two of them at the string's slowest taps) and `current` 1.3. For the first
+eight minutes a hand run of `make` shared the machine. The same benches took 132.4 minutes in the CI
+run of 0b0ca37 (2844 s). CI stays over its aim of 30 minutes, which stands in `signoff/pending` as
 `ci_time`.
+
+`make` in a fresh clone of commit 99ff2c0 took about 35 minutes, printed the same figures as CI's
+`startup` at tt (93988 time points, level errors within 0.0944 V) and left the work tree clean.
+`make doc-plots` redrew the five plots from the CI run of daba0f9 byte for byte the same as the
+committed ones, which were drawn from the CI run of 0b0ca37.
 
 The model bench's 60 offset samples stay 60 separate runs of one comparator. One deck of 60 instances,
 bisected together, took 437 s against 210 s for the separate runs at tt, because every instance is
