@@ -1205,6 +1205,16 @@ by 1.8 and 2.2 times, while the drain fell by 1.5 times and the idle state and t
 runs overlapped for 5 of their minutes only, so their times compare roughly. Even if the option held
 its accuracy, ``startup`` would stay well short of twice the rate.
 
+Two faults of the counting script came up on the way.
+
+- The first count gave the drain and the idle state precedence over the ``stop`` and strobe windows.
+  The settle frame's delay-trim trials run while ``dump`` is high, so ``make rate`` put none of its
+  points after ``stop`` (0 against 1035). The short windows now come first, and a unit test fires a
+  strobe inside ``dump``.
+- The hand run with ``dlow`` at 1 ohm printed its step table with nine digits, and near 100.39 us two
+  accepted points shared a printed time, which the shared table reader refuses. The step table's own
+  reader now takes a repeated time and refuses only time that goes back, with a unit test of each.
+
 The idle state was examined from these counts and one hand deck.
 
 - The lx tank is overdamped once ``la`` is grounded again after the drain. The core alone, fired once
