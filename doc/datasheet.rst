@@ -26,8 +26,9 @@ Pins
    * - ``att``
      - in
      - analog
-     - Bottom plate of the off-chip top capacitor. Only NMOS gates and drains touch it, and it stays
-       below 1.2 V in every frame.
+     - Bottom plate of the off-chip top capacitor. Only NMOS gates and drains touch it. It follows the
+       transducer voltage times the bank's ratio, so it peaks with the transducer, and a search trial far
+       enough above the level takes it above 1.2 V.
    * - ``vref``
      - in
      - analog
@@ -117,9 +118,11 @@ After reset the logic runs one settle frame of 100 clocks with ``dump`` asserted
 set the delay line's trim. The search then takes eight frames of 2 us for each level, 30 V first. In
 each frame ``dump`` falls at clock 4, ``chg`` rises at clock 5 and lasts the trial's charge time, the
 comparator is strobed 14 clocks after the end of the coarse charge, its decision is read 3 clocks later,
-and ``dump`` rises again one clock after that. A bit is kept when the held voltage is below the level,
-so each level ends on the largest code below it. A trial whose charge is longer than that of the level
-above is decided as above without a pulse.
+and ``dump`` rises again one clock after that. A level is the transducer voltage at the strobe, the
+held voltage. The transducer peaks above it at the end of the transfer, because its motional branch then
+takes part of C0's charge, and the calibration does not hold that peak. A bit is kept when the held
+voltage is below the level, so each level ends on the largest code below it. A trial whose charge is
+longer than that of the level above is decided as above without a pulse.
 
 ::
 

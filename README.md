@@ -4,9 +4,11 @@ ampcal is the power-up amplitude self-calibration of a resonant ultrasound pulse
 1.2 V supply. The pulser charges an off-chip 10 uH inductor from the battery and hands its energy to the
 transducer, so the transmit amplitude grows with the charge time. At power-up ampcal trims its fine
 delay line against the clock in one settle frame, then searches the charge time for five levels (10, 15,
-20, 25 and 30 V) with eight pulses each, and holds the 30 V level within +-0.6 V. In operation it
-wakes for each transmit pulse, makes one comparison against the selected level, and flags drift
-without changing the stored codes.
+20, 25 and 30 V) with eight pulses each, and holds the 30 V level within +-0.6 V. A level is the
+transducer voltage at the comparator's strobe. The transducer peaks above it at the end of the
+transfer, because its motional branch then takes part of C0's charge, and the calibration does not
+hold that peak. In operation ampcal wakes for each transmit pulse, makes one comparison against the
+selected level, and flags drift without changing the stored codes.
 
 ```
  vbat - pulser core -+- transducer (C0)               bench models
